@@ -1,0 +1,53 @@
+# ==============================================================================
+# Makefile                  Honsa build, simulation and checks
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUN     := build/signoff/honsa.sim.conversion/spec/conversion/tt
+
+.PHONY: all install tables sizing sim test check clean
+
+all: check
+
+# ------------------------------------------------------------------------------
+# Tools
+# ------------------------------------------------------------------------------
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not installed"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+tables:
+	$(PYTHON) sizing/gmid.py --corner tt
+	$(PYTHON) sizing/delay.py --corner tt ss_cold
+
+sizing: tables
+	$(PYTHON) sizing/ota.py
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+sim: install
+	$(SIGNOFF) sim signoff/honsa.toml conversion --corner tt
+	SIGNOFF_VDD=1.2 $(PYTHON) -m honsa.conversion sndr $(RUN) --tone 40625 --plot build/spectrum.png
+	@echo "spectrum: build/spectrum.png"
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+test: install
+	$(PYTHON) -m pytest -q
+
+check: test
+	@for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build
