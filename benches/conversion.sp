@@ -8,7 +8,7 @@
 .param ftone   = 40625
 .param amp     = 0.2
 .param vcm_lna = 0.6
-.param lead    = 40
+.param lead    = 16
 .param count   = 2048
 .param step    = 0
 .param t_step  = 1
@@ -26,6 +26,7 @@
 run
 linearize v(bs)
 wrdata bs.txt v(bs)
+rusage everything
 quit
 .endc
 .end

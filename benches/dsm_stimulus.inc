@@ -65,4 +65,4 @@ vtrim5    trim5 0 {vdd}
 .ic v(xdut.xin_p)={0.3 + xin_0} v(xdut.xin_n)={0.3 - xin_0}
 .ic v(xdut.vg_p)=0.3 v(xdut.vg_n)=0.3 v(xdut.vg2_p)=0.3 v(xdut.vg2_n)=0.3
 .ic v(xdut.x1_p)=0.55 v(xdut.x1_n)=0.55 v(xdut.x2_p)=0.551 v(xdut.x2_n)=0.549
-.ic v(xdut.cmfb1)=0.35 v(xdut.cmfb2)=0.22
+.ic v(xdut.cmfb1)=0.37 v(xdut.cmfb2)=0.24

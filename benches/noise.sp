@@ -43,17 +43,20 @@ rsn       lna lna_n 1k
 * ------------------------------------------------------------------------------
 * 1 TH inductors are open across the band and give each summing node and
 * cmfb node its DC level, the latter from a common-mode loop closed at DC.
+* Its gain is one: with ten, gmin and source stepping fail at ss_cold.
 lg1p      vg_p  vcmi 1t
 lg1n      vg_n  vcmi 1t
 lg2p      vg2_p vcmi 1t
 lg2n      vg2_n vcmi 1t
-bfix1     fix1  0 v = v(vbn1) + 10*(0.5*(v(x1_p) + v(x1_n)) - v(vcmo))
+bfix1     fix1  0 v = v(vbn1) + (0.5*(v(x1_p) + v(x1_n)) - v(vcmo))
 lfix1     fix1  cmfb1 1t
-bfix2     fix2  0 v = v(vbn2) + 10*(0.5*(v(x2_p) + v(x2_n)) - v(vcmo))
+bfix2     fix2  0 v = v(vbn2) + (0.5*(v(x2_p) + v(x2_n)) - v(vcmo))
 lfix2     fix2  cmfb2 1t
-.nodeset v(x1_p)=0.55 v(x1_n)=0.55 v(x2_p)=0.55 v(x2_n)=0.55 v(cmfb1)=0.35 v(cmfb2)=0.22
+.nodeset v(x1_p)=0.55 v(x1_n)=0.55 v(x2_p)=0.55 v(x2_n)=0.55 v(cmfb1)=0.37 v(cmfb2)=0.24
 * The bottom plates of Cr and Cs2 float in phase 2, shorted to each other.
-.option rshunt=1e12
+* The operating point at ss_cold converges only with the default abstol.
+.option rshunt=1e12 abstol=1e-12
+* The bottom plates of Cr and Cs2 float in phase 2, shorted to each other.
 
 .control
 noise v(x1_p,x1_n) vrp lin 61 20k 50k

@@ -78,7 +78,7 @@ vtrim5    trim5 0 pwl(0 {vdd} {t0} {vdd} {t0 + 1n} 0 {t63} 0 {t63 + 1n} {vdd})
 
 .ic v(vg_p)=0.3 v(vg_n)=0.3 v(vg2_p)=0.3 v(vg2_n)=0.3
 .ic v(x1_p)=0.55 v(x1_n)=0.55 v(x2_p)=0.55 v(x2_n)=0.55 v(xin_p)=0.3 v(xin_n)=0.3
-.ic v(cmfb1)=0.35 v(cmfb2)=0.22
+.ic v(cmfb1)=0.37 v(cmfb2)=0.24
 
 .tran 20n {thigh + 10n}
 .meas tran x1p_first find v(x1_p) at={tfirst}

@@ -66,6 +66,8 @@ lfix2  fx2   cm2 1t
 .nodeset v(o1p)=0.55 v(o1n)=0.55 v(o2p)=0.55 v(o2n)=0.55 v(cm1)=0.4 v(cm2)=0.3
 .nodeset v(xota1.foldp)=0.28 v(xota1.foldn)=0.28 v(xota2.foldp)=0.15 v(xota2.foldn)=0.15
 .nodeset v(xota1.topp)=0.85 v(xota1.topn)=0.85 v(xota2.topp)=0.95 v(xota2.topn)=0.95
+.nodeset v(vbn1)=0.4 v(vbn2)=0.28 v(ib1)=0.5 v(ib2)=0.6 v(xota1.tail)=0.65 v(xota2.tail)=0.6
+.nodeset v(xota1.vcn)=0.65 v(xota2.vcn)=0.45 v(xota1.vcp)=0.4 v(xota2.vcp)=0.5
 
 .control
 op

@@ -74,7 +74,7 @@ vtrim5    trim5 0 {vdd}
 
 .ic v(vg_p)=0.3 v(vg_n)=0.3 v(vg2_p)=0.3 v(vg2_n)=0.3
 .ic v(x1_p)=0.55 v(x1_n)=0.55 v(x2_p)=0.55 v(x2_n)=0.55 v(xin_p)=0.3 v(xin_n)=0.3
-.ic v(cmfb1)=0.35 v(cmfb2)=0.22
+.ic v(cmfb1)=0.37 v(cmfb2)=0.24
 
 .tran 20n {thold + 10n}
 .meas tran x1p_start find v(x1_p) at={tstart}

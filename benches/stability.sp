@@ -80,9 +80,9 @@ lg1p   vg_p   vcmi 1t
 lg1n   vg_n   vcmi 1t
 lg2p   vg2_p  vcmi 1t
 lg2n   vg2_n  vcmi 1t
-bfix1  fx1    0 v = v(vbn1) + 10*(0.5*(v(x1_p)+v(x1_n)) - v(vcmo))
+bfix1  fx1    0 v = v(vbn1) + (0.5*(v(x1_p)+v(x1_n)) - v(vcmo))
 lfix1  fx1    f1c 1t
-bfix2  fx2    0 v = v(vbn2) + 10*(0.5*(v(x2_p)+v(x2_n)) - v(vcmo))
+bfix2  fx2    0 v = v(vbn2) + (0.5*(v(x2_p)+v(x2_n)) - v(vcmo))
 lfix2  fx2    f2c 1t
 
 * Switch-isolated plates (Cr and Cs2 bottoms in phase 2) float at DC, so every

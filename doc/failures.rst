@@ -61,3 +61,46 @@ input with a weight of about 11.8 instead of 9. The noise bench read
 56.2 uV from the circuit and 30.2 uV of kT/C, 63.8 uV in all at tt against
 60 uV. The fix moves noise out of the top PMOS sources and the fold sinks,
 which do not load the summing node.
+
+7. Noise bench operating point at ss_cold
+-----------------------------------------
+
+The noise bench closes each CMFB loop at DC through a behavioural source
+behind a 1 TH inductor. With a loop gain of ten, gmin and source stepping
+failed at ss_cold and the transient fallback left the OTAs off (38 mV of
+"noise"). A gain of one converged until the summing-node switches were made
+narrower; since then ss_cold again fails to converge and the row stays open
+for that corner.
+
+8. Gate leakage on the summing node
+-----------------------------------
+
+At ff_hot the noise bench read 55.4 uV from the circuit against 41.5 uV at
+tt. A device breakdown of the .noise result showed that most of the rise is
+shot noise of gate leakage into the summing nodes: the OTA1 input pair
+(49 pA at tt, 178 pA at ff_hot a device, from the thinner oxide of the ff
+models) and the integrator's switches on the summing node. The summing-node
+switches were halved (Cs1 and Cd1 top to vg 0.5 um, Cr top 0.15 um), which
+brought ff_hot to 53.0 uV from the circuit and 62.0 uV in all, still above
+60 uV. The row stays open at ff_hot.
+
+9. SR latch flipped at the start of reset
+-----------------------------------------
+
+At ff_hot the comparator bench counted ten wrong decisions, and a bit
+decided 1 at the rising clock read 0 in phase 2. As the clock falls, the
+winning output rises and turns on the latch NMOS of the losing side, which
+then dips into its inner node while the weak inner reset has not yet pulled
+that node up; the dip sets the other input of the SR latch. The inner reset
+devices are now fast (L 0.13 um) while the outer ones stay soft, and the
+comparator bench reads no wrong decision at tt, ss_cold, ss_hot and ff_hot.
+
+10. Latch state lost to the timestep control
+--------------------------------------------
+
+With trtol 70 or more the comparator bench still failed at ff_hot, and at
+tt with trtol 150, although it passed at every corner with trtol 7, 15 and
+30. The looser control lets one step of about 0.6 ns span the falling clock,
+and Newton then settles the SR latch in its other state, which both inputs
+low allow. The sign-off settings use trtol 30, which costs about twice as
+much per clock as trtol 150.

@@ -21,10 +21,12 @@ xm6  ln    lp    vdd   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p 
 
 * reset
 * The inner nodes are reset as well, so no charge of the last decision is left (hysteresis).
+* They reset faster than lp and ln: otherwise the losing output dips through xm3/xm4 into a
+* still-low inner node as the winner rises, and the dip flips the SR latch (seen at ff_hot).
 xm7  lp    clk   vdd   vdd  sg13_lv_pmos w=0.5u l=0.5u  ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ 84 ns of reset, weak and soft
 xm8  ln    clk   vdd   vdd  sg13_lv_pmos w=0.5u l=0.5u  ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ matches xm7
-xm9  dip   clk   vdd   vdd  sg13_lv_pmos w=0.5u l=0.5u  ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ inner reset, small
-xm10 din   clk   vdd   vdd  sg13_lv_pmos w=0.5u l=0.5u  ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ matches xm9
+xm9  dip   clk   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ inner reset, fast
+xm10 din   clk   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ matches xm9
 
 * kickback compensation
 * Each dummy is a MOS capacitor from the input to clk. Its channel charge leaves as clk rises, when the

@@ -41,16 +41,16 @@ xms1c_p   csb_p p2d  vcmi  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.
 xms1c_n   csb_n p2d  vcmi  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms1r_p   cst_p p1c  vcmi  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ top plate, opens first
 xms1r_n   cst_n p1c  vcmi  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xms1g_p   cst_p p2c  vg_p  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ in series with OTA1 settling
-xms1g_n   cst_n p2c  vg_n  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms1g_p   cst_p p2c  vg_p  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ gate leakage lands on vg, keep small
+xms1g_n   cst_n p2c  vg_n  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
 * DAC capacitor Cd1 and trim array, one shared top plate a side
 * ------------------------------------------------------------------------------
 xmdtr_p   dtop_p p1 vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ carries Cd1 and trim
 xmdtr_n   dtop_n p1 vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmdtg_p   dtop_p p2 vg_p vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmdtg_n   dtop_n p2 vg_n vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdtg_p   dtop_p p2 vg_p vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ gate leakage lands on vg
+xmdtg_n   dtop_n p2 vg_n vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 xcd1_p    dtop_p dbot_p cap_cmim w=16.28u l=16.28u               $ 0.4 pF, full scale 0.8 V with Cd1 = Cs1
 xcd1_n    dtop_n dbot_n cap_cmim w=16.28u l=16.28u               $ 0.4 pF
@@ -99,8 +99,8 @@ xmcrq     crb_p p2d  crb_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.
 xmcrqp    crb_p p2db crb_n vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmcrr_p   crt_p p1c  vcmi vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u      $ idle with Cs1 during calibration
 xmcrr_n   crt_n p1c  vcmi vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xmcrg_p   crt_p p2c  vg_p vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xmcrg_n   crt_n p2c  vg_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmcrg_p   crt_p p2c  vg_p vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u  $ minimum, 5 fF
+xmcrg_n   crt_n p2c  vg_n vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
 * ------------------------------------------------------------------------------
 * Integrating capacitor and reset
