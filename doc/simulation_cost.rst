@@ -15,22 +15,26 @@ clock is the number of Newton iterations it takes times about 2.4 ms.
 1. Where the iterations go
 --------------------------
 
-A 10-clock profile of ``honsa_dsm`` at tt (``build/speed/profile.sp``, the
-conversion deck cut to 10 clocks, with ``rusage everything``) gave the counts
-in the following table. Most timepoints fall within 10 ns of a clock edge,
-where the comparator regenerates and the switches share charge.
+A profile of ``honsa_dsm`` at tt, the conversion deck cut to 10 clocks with
+``rusage everything`` at the end of its control block, gave the counts in the
+following table, all with gear and reltol 1e-4. Most timepoints fall within
+10 ns of a clock edge, where the comparator regenerates and the switches
+share charge.
 
-=======================  ==========  ==========  ========  ========
-Setting                  Iterations  Timepoints  Accepted  Rejected
-=======================  ==========  ==========  ========  ========
-reltol 1e-4, trtol 7          13070        3233      2450       805
-reltol 1e-4, trtol 20         10339        2228      1725       517
-reltol 1e-4, trtol 70          7610        1356      1089       277
-reltol 1e-4, trtol 150         4688         965       842       132
-=======================  ==========  ==========  ========  ========
+========================  ==========  ==========  ========  ========
+Setting                   Iterations  Timepoints  Accepted  Rejected
+========================  ==========  ==========  ========  ========
+trtol 7                        13070        3233      2450       805
+trtol 20                       10339        2228      1725       517
+trtol 70                        7610        1356      1089       277
+trtol 30, abstol 1e-10          8917        1953      1526       434
+trtol 150, abstol 1e-10         5047         963       841       123
+========================  ==========  ==========  ========  ========
 
-The last row includes the slower comparator edges. The sign-off settings
-are ``method=gear reltol=1e-4 trtol=150 abstol=1e-10``.
+The first three rows are the first comparator and trim array, the last two
+the present circuit (slower comparator edges, shared trim rails, wider fast
+inner reset). The sign-off settings are
+``method=gear reltol=1e-4 trtol=30 abstol=1e-10``, about 2.2 s a clock.
 
 2. Effect of the truncation tolerance
 -------------------------------------
@@ -42,7 +46,13 @@ in the deck) the offset read 0.468, 0.459 and 0.439 mV and the trim step
 0.664, 0.674 and 0.653 mV at trtol 7, 70 and 150. On the agreement bench at
 tt the tone gain read -0.2205 dB at trtol 70 and -0.2204 dB at trtol 150.
 The high-pass decay constant read 19.53 us at trtol 7 and 19.57 us at
-trtol 70. These differences are two orders below the limits they serve.
+trtol 70. These differences are two orders below the limits they serve. The
+comparator bench (thirteen decisions from +-1 mV to +-200 mV) tells the
+settings apart: it counts no wrong decision at tt, ss_cold, ss_hot and
+ff_hot with trtol 7, 15 and 30, but loses the SR latch state across a
+falling clock with trtol 70 at ff_hot and trtol 150 at tt and ff_hot, even
+with its timestep held below 0.5 ns. A lower chgtol did not cure it. The
+large settings are therefore not used.
 
 3. Stops with "timestep too small"
 ----------------------------------
