@@ -33,9 +33,9 @@ A 20-clock profile of ``honsa_dsm`` (229 PSP devices) took 3.8 s a clock:
 250 accepted and 80 rejected timepoints a clock, at five to seven Newton
 iterations each. Most of them fall within a few ns of the clock edges, where
 the comparator regenerates and the switches share charge. The truncation
-tolerance is now ngspice's default product (``reltol=1e-4 trtol=70``), the
-comparator tail and reset devices are slower, and the trim array shares its
-clocked switches; see the simulation cost note for the figures. A clock
+tolerance is now looser (trtol 30 with reltol 1e-4), the comparator tail and
+reset devices are slower, and the trim array shares its clocked switches;
+see the simulation cost note for the figures. A clock
 source built from ``tanh`` of a cosine, tried to avoid the breakpoints of
 the pulse sources, stopped with "timestep too small" and was dropped.
 
@@ -104,3 +104,14 @@ tt with trtol 150, although it passed at every corner with trtol 7, 15 and
 and Newton then settles the SR latch in its other state, which both inputs
 low allow. The sign-off settings use trtol 30, which costs about twice as
 much per clock as trtol 150.
+
+11. Stops with "timestep too small"
+-----------------------------------
+
+Long runs stopped every few hundred clocks, always just after a rising
+edge of phase 1, and always naming vcmi, the first node of the matrix. Once
+the step has been cut to 1e-19 s the round-off of the capacitor currents
+exceeds the default current tolerance, and Newton never converges again.
+``abstol=1e-10`` and ``gmin=1e-10`` are now set for every run. Both are far
+below the currents and conductances that matter here (the summing node
+leaks well under 1 nA through them, against 0.5 uA of signal current).

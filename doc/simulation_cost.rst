@@ -57,14 +57,20 @@ large settings are therefore not used.
 3. Stops with "timestep too small"
 ----------------------------------
 
-Four long transients stopped with "timestep too small, trouble with node
-vcmi", each 1 to 2 ns after a rising edge of phase 1 (clock 8 of the
-agreement bench at ss_cold, clock 119 and clock 398 of the conversion bench
-at tt, clock 376 of the high-pass bench at tt). Once a step has been cut to
-1e-19 s, the round-off of the current in a picofarad capacitor alone exceeds
-the default abstol of 1 pA, so Newton can never converge again. With
-``abstol=1e-10`` both the ss_cold case and the clock-119 case ran through
-the edge; gmin, itl4 and bypass changed nothing.
+Long transients stopped with "timestep too small, trouble with node vcmi",
+each 0.5 to 2 ns after a rising edge of phase 1: the agreement bench at
+clock 8 (ss_cold), 113 (tt) and 171 (ss_hot), the conversion bench at clock
+119, 398 and 1628 (tt), the high-pass bench at clock 376 (tt). vcmi is the
+first node of the matrix, so the name only says that Newton failed
+everywhere at once. Each case reproduces exactly, but any change of the
+circuit or the options, however small (a wire capacitor 1 ppm larger), moves
+or removes the stop, so single passing runs prove little. Once a step has
+been cut to 1e-19 s, the round-off of a picofarad's current alone exceeds
+the default abstol of 1 pA and Newton cannot converge again. abstol 1e-10
+cured the clock-8 and clock-119 cases but not the clock-113 case; gmin 1e-10
+cured that one as well. Neither itl4, bypass, KLU, rshunt nor backward Euler
+helped. The sign-off settings add both; whether they hold over the whole
+record is shown by the sign-off run itself.
 
 4. Cost of the long record
 --------------------------
