@@ -25,6 +25,7 @@ def bits(folder):
     supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(supply):
         raise ValueError("SIGNOFF_VDD is not set, so the logic threshold is unknown")
+    spectrum.check_finished(folder)
     _, levels = spectrum.read_trace(Path(folder) / "bs.txt")
     return spectrum.to_bits(levels, supply / 2)
 

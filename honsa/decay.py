@@ -65,6 +65,7 @@ def main(arguments=None):
     parser.add_argument("--start", type=float, required=True)
     parser.add_argument("--stop", type=float, required=True)
     options = parser.parse_args(arguments)
+    spectrum.check_finished(options.folder)
     time, value = spectrum.read_trace(Path(options.folder) / options.trace)
     print(f"tau_us = {decay_tau(time, value, options.start, options.stop) * 1e6:.4f}")
     return 0

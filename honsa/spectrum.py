@@ -9,11 +9,19 @@ band bins, so the tone's own bins count as noise of the same density.
 """
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 
 TONE_HALF_WIDTH = 2
+
+
+def check_finished(folder):
+    """linearize pads an aborted transient out to its stop time, so the run log decides."""
+    log = Path(folder) / "run.log"
+    if log.is_file() and re.search(r"simulation\(s\) aborted|Timestep too small", log.read_text(errors="replace")):
+        raise ValueError(f"the transient in {folder} stopped early, so its trace is padded")
 
 
 def read_trace(path):
