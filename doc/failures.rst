@@ -115,3 +115,15 @@ exceeds the default current tolerance, and Newton never converges again.
 ``abstol=1e-10`` and ``gmin=1e-10`` are now set for every run. Both are far
 below the currents and conductances that matter here (the summing node
 leaks well under 1 nA through them, against 0.5 uA of signal current).
+
+12. Offset spread at 1.08 V
+---------------------------
+
+The offset bench read 3 sigma of 85.7 mV at ss_cold and 43.1 mV at ss_hot,
+against 1.3 mV at tt and 1.5 mV at ff_hot, and at ss_cold the trim step
+read anywhere from -50 to +32 mV instead of 0.67 mV. At both slow corners
+the operating point converged only by ngspice's transient fallback, and the
+16-clock window starts two clocks later, before the integrators and CMFB
+loops have settled, so the drift it reads is mostly start-up. The cause is
+not mended yet: a longer settling time before the window, and initial
+conditions that follow the corner, are the next steps. The row stays open.

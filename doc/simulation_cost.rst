@@ -75,7 +75,12 @@ record is shown by the sign-off run itself.
 4. Cost of the long record
 --------------------------
 
-The conversion bench runs 40 clocks of lead-in and 2048 recorded clocks.
-Its cost is read from the ``rusage`` lines at the end of its run log
-(``build/signoff/honsa/spec/conversion/tt/run.log``) and is given in the
-README with the run that made it.
+The conversion bench runs 16 clocks of lead-in and 2048 recorded clocks.
+In the sign-off run of 2026-12-20 (``.ci/run`` on a clean clone, eight
+benches at a time on eight cores) it stopped at 68.0 us, clock 435, after
+2225 s of analysis and 812540 Newton iterations: 5.1 s and 1870 iterations a
+clock with the machine loaded. The 10-clock profile above, alone on the
+machine, gives 2.2 s a clock at the same settings, so the whole record would
+take about 76 minutes alone and more beside the other benches. That is past
+the 60 minutes that the sign-off run may take; the design review's case R4
+stays open with it.
