@@ -18,13 +18,13 @@ xcc_n     xin_n lna_n cap_cmim w=182.5u l=182.5u                 $ 50 pF
 * Back-to-back diode-connected PMOS, each in its own well; far above
 * 1/(fs*Cs1) = 390 kOhm for any swing up to full scale.
 xmpr1_p   xin_p xin_p prm_p prm_p sg13_lv_pmos w=0.3u l=5u as=0.1p ad=0.1p ps=1.28u pd=1.28u    $ long, Vgs = 0 leakage only
-xmpr2_p   vcmi  vcmi  prm_p prm_p sg13_lv_pmos w=0.3u l=5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xmpr1_n   xin_n xin_n prm_n prm_n sg13_lv_pmos w=0.3u l=5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xmpr2_n   vcmi  vcmi  prm_n prm_n sg13_lv_pmos w=0.3u l=5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmpr2_p   vcmi  vcmi  prm_p prm_p sg13_lv_pmos w=0.3u l=5u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ mirror of xmpr1_p
+xmpr1_n   xin_n xin_n prm_n prm_n sg13_lv_pmos w=0.3u l=5u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ as the p side
+xmpr2_n   vcmi  vcmi  prm_n prm_n sg13_lv_pmos w=0.3u l=5u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ as the p side
 
 * Calibration short, which also precharges Cc
 xmcal_p   xin_p cal vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ 1 kOhm on 50 pF, 50 ns
-xmcal_n   xin_n cal vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcal_n   xin_n cal vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
 
 cw_xin_p  xin_p vss 20f                                          $ wire estimate
 cw_xin_n  xin_n vss 20f                                          $ wire estimate
@@ -36,31 +36,31 @@ cw_xin_n  xin_n vss 20f                                          $ wire estimate
 xcs1_p    cst_p csb_p cap_cmim w=16.28u l=16.28u                 $ 0.4 pF, kT/C and a1 = 0.16
 xcs1_n    cst_n csb_n cap_cmim w=16.28u l=16.28u                 $ 0.4 pF
 xms1i_p   csb_p p1d  xin_p vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ 3 ns on 0.4 pF at 0.5 V, ss_cold
-xms1i_n   csb_n p1d  xin_n vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms1i_n   csb_n p1d  xin_n vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
 xms1c_p   csb_p p2d  vcmi  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ sets the high-pass, keep Ron small
-xms1c_n   csb_n p2d  vcmi  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms1c_n   csb_n p2d  vcmi  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
 xms1r_p   cst_p p1c  vcmi  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ top plate, opens first
-xms1r_n   cst_n p1c  vcmi  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms1r_n   cst_n p1c  vcmi  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
 xms1g_p   cst_p p2c  vg_p  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ gate leakage lands on vg, keep small
-xms1g_n   cst_n p2c  vg_n  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xms1g_n   cst_n p2c  vg_n  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
 
 * ------------------------------------------------------------------------------
 * DAC capacitor Cd1 and trim array, one shared top plate a side
 * ------------------------------------------------------------------------------
 xmdtr_p   dtop_p p1 vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ carries Cd1 and trim
-xmdtr_n   dtop_n p1 vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdtr_n   dtop_n p1 vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
 xmdtg_p   dtop_p p2 vg_p vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ gate leakage lands on vg
-xmdtg_n   dtop_n p2 vg_n vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmdtg_n   dtop_n p2 vg_n vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
 
 xcd1_p    dtop_p dbot_p cap_cmim w=16.28u l=16.28u               $ 0.4 pF, full scale 0.8 V with Cd1 = Cs1
 xcd1_n    dtop_n dbot_n cap_cmim w=16.28u l=16.28u               $ 0.4 pF
 xmdm_p    dbot_p p1d  vcmd  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ only 0.58 V of gate drive at ss_cold
-xmdm_n    dbot_n p1d  vcmd  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdm_n    dbot_n p1d  vcmd  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
 * Bit 1 takes the p side to VREFP and the n side to VREFN, so x1 moves against the input.
 xmdp_p    dbot_p dpb1 vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ PMOS, NMOS cannot pass 0.9 V
-xmdp_n    dbot_n dpb0 vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdp_n    dbot_n dpb0 vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
 xmdn_p    dbot_p dn0  vrefn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ full gate drive at 0.1 V
-xmdn_n    dbot_n dn1  vrefn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmdn_n    dbot_n dn1  vrefn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
 
 * Trim: each bit's capacitor hangs statically on one of two bottom-plate
 * rails a side. Rail one returns from VCMD to VTN in phase 2 and rail zero to
@@ -68,13 +68,13 @@ xmdn_n    dbot_n dn1  vrefn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps
 * 2*Cu*(VTP - VTN)/Cs1 = 0.67 mV at the input. Sharing the rails keeps the
 * clocked switches at four a side whatever the number of bits.
 xmt1r_p   rail1_p p1d vcmd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ up to 134 fF a rail
-xmt1l_p   rail1_p p2d vtn  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmt0r_p   rail0_p p1d vcmd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmt0l_p   rail0_p p2d vtp  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmt1r_n   rail1_n p1d vcmd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmt1l_n   rail1_n p2d vtp  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmt0r_n   rail0_n p1d vcmd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmt0l_n   rail0_n p2d vtn  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmt1l_p   rail1_p p2d vtn  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ rail one to VTN in phase 2
+xmt0r_p   rail0_p p1d vcmd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as rail one
+xmt0l_p   rail0_p p2d vtp  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ rail zero to VTP in phase 2
+xmt1r_n   rail1_n p1d vcmd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
+xmt1l_n   rail1_n p2d vtp  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
+xmt0r_n   rail0_n p1d vcmd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
+xmt0l_n   rail0_n p2d vtn  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
 
 xtrim0    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim0 vdd vss trim_bit lcap=1.139u   $ 2.13 fF, smallest MIM
 xtrim1    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim1 vdd vss trim_bit lcap=2.329u   $ 4.26 fF
@@ -92,15 +92,15 @@ xtrim5    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim5 vdd vss trim_bit l
 xcr_p     crt_p crb_p cap_cmim w=1.773u l=1.773u                 $ 5 fF, g = Cr/Ci1 = 2e-3
 xcr_n     crt_n crb_n cap_cmim w=1.773u l=1.773u                 $ 5 fF
 xmcrs_p   crb_p p1d  x2_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u     $ transmission gate, x2 reaches 0.75 V
-xmcrsp_p  crb_p p1db x2_n vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xmcrs_n   crb_n p1d  x2_p vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xmcrsp_n  crb_n p1db x2_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmcrsp_p  crb_p p1db x2_n vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ PMOS half, x2 up to 0.75 V
+xmcrs_n   crb_n p1d  x2_p vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ as the p side
+xmcrsp_n  crb_n p1db x2_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ as the p side
 xmcrq     crb_p p2d  crb_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u     $ left plates shorted
-xmcrqp    crb_p p2db crb_n vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmcrqp    crb_p p2db crb_n vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ PMOS half of the short
 xmcrr_p   crt_p p1c  vcmi vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u      $ idle with Cs1 during calibration
-xmcrr_n   crt_n p1c  vcmi vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmcrr_n   crt_n p1c  vcmi vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ as the p side
 xmcrg_p   crt_p p2c  vg_p vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u  $ minimum, 5 fF
-xmcrg_n   crt_n p2c  vg_n vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xmcrg_n   crt_n p2c  vg_n vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u   $ as the p side
 
 * ------------------------------------------------------------------------------
 * Integrating capacitor and reset
@@ -108,7 +108,7 @@ xmcrg_n   crt_n p2c  vg_n vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=
 xci1_p    vg_p x1_p cap_cmim w=40.77u l=40.77u                   $ 2.5 pF, a1 = Cs1/Ci1 = 0.16
 xci1_n    vg_n x1_n cap_cmim w=40.77u l=40.77u                   $ 2.5 pF
 xmrg_p    vg_p rst vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ reset holds the OTA inputs at VCMI
-xmrg_n    vg_n rst vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrg_n    vg_n rst vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
 xmrx      x1_p rst x1_n vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ and clears the output difference
 
 cw_vg_p   vg_p vss 10f                                           $ wire estimate
@@ -121,12 +121,12 @@ cw_x1_n   x1_n vss 15f                                           $ wire estimate
 * One trim bit, both sides
 * ------------------------------------------------------------------------------
 .subckt trim_bit top_p top_n rail1_p rail0_p rail1_n rail0_n bit vdd vss lcap=1.139u
-xc_p      top_p bot_p cap_cmim w=1.14u l={lcap}
-xc_n      top_n bot_n cap_cmim w=1.14u l={lcap}
+xc_p      top_p bot_p cap_cmim w=1.14u l={lcap}   $ length from lcap, binary weight
+xc_n      top_n bot_n cap_cmim w=1.14u l={lcap}   $ as the p side
 xmi       bitb bit vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u       $ static inverter, minimum
-xmip      bitb bit vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmip      bitb bit vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ static inverter, minimum
 xm1_p     bot_p bit  rail1_p vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u  $ static, 68 fF at most in 70 ns
-xm0_p     bot_p bitb rail0_p vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xm1_n     bot_n bit  rail1_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xm0_n     bot_n bitb rail0_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xm0_p     bot_p bitb rail0_p vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ static, as xm1_p
+xm1_n     bot_n bit  rail1_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ as the p side
+xm0_n     bot_n bitb rail0_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ as the p side
 .ends trim_bit
