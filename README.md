@@ -1,11 +1,11 @@
 # Honsa
 
 Honsa is a microwatt second-order delta-sigma modulator on IHP SG13G2
-(`sg13_lv` devices) that digitizes one receive channel of a 40 kHz
-air-coupled ultrasonic ranging chip. It converts a differential echo of up to
-0.8 V peak over 20 to 50 kHz at a 6.4 MHz clock into a 1-bit stream, from a
-1.08 to 1.32 V supply and from -10 to 70 C, and trims its own offset at
-power-up. The echo is AC-coupled on chip: the sampling capacitor's
+(`sg13_lv` devices) for one receive channel of a 40 kHz air-coupled
+ultrasonic ranging chip. It is designed to convert a differential echo of up
+to 0.8 V peak over 20 to 50 kHz at a 6.4 MHz clock into a 1-bit stream, from
+a 1.08 to 1.32 V supply and from -10 to 70 C, and to trim its own offset at
+power-up; the table below says how much of that is shown so far. The echo is AC-coupled on chip: the sampling capacitor's
 switched-capacitor resistance against the 50 pF coupling capacitor sets the
 high-pass corner near 8 kHz, whatever the pseudo-resistors do.
 
