@@ -54,9 +54,9 @@ bfix2     fix2  0 v = v(vbn2) + (0.5*(v(x2_p) + v(x2_n)) - v(vcmo))
 lfix2     fix2  cmfb2 1t
 .nodeset v(x1_p)=0.55 v(x1_n)=0.55 v(x2_p)=0.55 v(x2_n)=0.55 v(cmfb1)=0.37 v(cmfb2)=0.24
 * The bottom plates of Cr and Cs2 float in phase 2, shorted to each other.
-* The operating point at ss_cold converges only with the default abstol.
+* The default abstol is kept for this operating point; the transient
+* setting of 100 pA did not make ss_cold converge either.
 .option rshunt=1e12 abstol=1e-12
-* The bottom plates of Cr and Cs2 float in phase 2, shorted to each other.
 
 .control
 noise v(x1_p,x1_n) vrp lin 61 20k 50k
