@@ -30,20 +30,22 @@ vxn   x2_n  0  pulse(0.54 0.56 240n 1n 1n 155.25n 312.5n)
 
 xdut  ph1_in ph2_in bs bsb en cal p1 p1b p1d p1db p2 p2b p2d p2db p1c p2c
 +     dn1 dn0 dpb1 dpb0 clk rst vdd 0  clkgen
-xcmp  x2_p x2_n clk bs bsb vddc 0  comparator
+xcmp  x2_p x2_n clk p1 bs bsb vddc 0  comparator
 
 * ------------------------------------------------------------------------------
 * Loads, switch gates plus wire estimate
 * ------------------------------------------------------------------------------
 
+* p1d, p1db, p2d and p2db carry the PMOS halves of the transmission gates at the DAC return,
+* trim rail and Cs1 input switches.
 cp1   p1   0  60f
 cp1b  p1b  0  25f
-cp1d  p1d  0  60f
-cp1db p1db 0  25f
+cp1d  p1d  0  90f
+cp1db p1db 0  85f
 cp2   p2   0  60f
 cp2b  p2b  0  25f
-cp2d  p2d  0  60f
-cp2db p2db 0  25f
+cp2d  p2d  0  90f
+cp2db p2db 0  85f
 cp1c  p1c  0  40f
 cp2c  p2c  0  40f
 cdn1  dn1  0  30f
@@ -82,10 +84,10 @@ foreach net p1 p1b p1d p1db p2 p2b p2d p2db p1c p2c clk
   echo "{$net}_fall_ns = $&fall_ns"
 end
 foreach net dn1 dpb1
-  meas tran tr when v($net)=$&hi rise=1 from=161n > /dev/null
-  meas tran tr0 when v($net)=$&lo rise=1 from=161n > /dev/null
-  meas tran tf when v($net)=$&lo fall=1 from=161n > /dev/null
-  meas tran tf0 when v($net)=$&hi fall=1 from=161n > /dev/null
+  meas tran tr when v($net)=$&hi rise=1 from=165n > /dev/null
+  meas tran tr0 when v($net)=$&lo rise=1 from=165n > /dev/null
+  meas tran tf when v($net)=$&lo fall=1 from=165n > /dev/null
+  meas tran tf0 when v($net)=$&hi fall=1 from=165n > /dev/null
   let rise_ns = (tr - tr0)*1e9
   let fall_ns = (tf - tf0)*1e9
   echo "{$net}_rise_ns = $&rise_ns"
@@ -105,7 +107,7 @@ end
 * delays from the bench phases, 50 % to 50 %
 meas tran t1r when v(ph1_in)=$&mid rise=1 from=161n > /dev/null
 meas tran t1f when v(ph1_in)=$&mid fall=1 from=161n > /dev/null
-foreach net p1 p1d clk
+foreach net p1 p1d
   meas tran tr when v($net)=$&mid rise=1 from=161n > /dev/null
   meas tran tf when v($net)=$&mid fall=1 from=161n > /dev/null
   let rise_ns = (tr - t1r)*1e9
@@ -113,6 +115,16 @@ foreach net p1 p1d clk
   echo "{$net}_rise_delay_ns = $&rise_ns"
   echo "{$net}_fall_delay_ns = $&fall_ns"
 end
+
+* clk follows phase 2 inverted
+meas tran t2r when v(ph2_in)=$&mid rise=1 from=161n > /dev/null
+meas tran t2f when v(ph2_in)=$&mid fall=1 from=161n > /dev/null
+meas tran tr when v(clk)=$&mid rise=1 from=161n > /dev/null
+meas tran tf when v(clk)=$&mid fall=1 from=161n > /dev/null
+let d = (tf - t2r)*1e9
+echo "clk_fall_delay_ns = $&d"
+let d = (tr - t2f)*1e9
+echo "clk_rise_delay_ns = $&d"
 meas tran tp1r when v(p1)=$&mid rise=1 from=161n > /dev/null
 meas tran tp1f when v(p1)=$&mid fall=1 from=161n > /dev/null
 meas tran tp1dr when v(p1d)=$&mid rise=1 from=161n > /dev/null
@@ -134,9 +146,8 @@ echo "p2d_rise_after_p2_ns = $&d"
 meas tran off1 when v(p1)=$&lo fall=1 from=161n > /dev/null
 meas tran off2 when v(p1d)=$&lo fall=1 from=161n > /dev/null
 meas tran off3 when v(p1c)=$&lo fall=1 from=161n > /dev/null
-meas tran off4 when v(clk)=$&lo fall=1 from=161n > /dev/null
-meas tran off5 when v(p1b)=$&hi rise=1 from=161n > /dev/null
-meas tran off6 when v(p1db)=$&hi rise=1 from=161n > /dev/null
+meas tran off4 when v(p1b)=$&hi rise=1 from=161n > /dev/null
+meas tran off5 when v(p1db)=$&hi rise=1 from=161n > /dev/null
 meas tran on1 when v(p2)=$&lo rise=1 from=161n > /dev/null
 meas tran on2 when v(p2d)=$&lo rise=1 from=161n > /dev/null
 meas tran on3 when v(p2c)=$&lo rise=1 from=161n > /dev/null
@@ -144,7 +155,7 @@ meas tran on4 when v(dn1)=$&lo rise=1 from=161n > /dev/null
 meas tran on5 when v(p2b)=$&hi fall=1 from=161n > /dev/null
 meas tran on6 when v(p2db)=$&hi fall=1 from=161n > /dev/null
 meas tran on7 when v(dpb1)=$&hi fall=1 from=161n > /dev/null
-compose offs values off1 off2 off3 off4 off5 off6
+compose offs values off1 off2 off3 off4 off5
 compose ons values on1 on2 on3 on4 on5 on6 on7
 let gap12 = (vecmin(ons) - vecmax(offs))*1e9
 
@@ -159,11 +170,10 @@ meas tran off7 when v(dpb1)=$&hi rise=1 from=161n > /dev/null
 meas tran on1 when v(p1)=$&lo rise=1 from=300n > /dev/null
 meas tran on2 when v(p1d)=$&lo rise=1 from=300n > /dev/null
 meas tran on3 when v(p1c)=$&lo rise=1 from=300n > /dev/null
-meas tran on4 when v(clk)=$&lo rise=1 from=300n > /dev/null
-meas tran on5 when v(p1b)=$&hi fall=1 from=300n > /dev/null
-meas tran on6 when v(p1db)=$&hi fall=1 from=300n > /dev/null
+meas tran on4 when v(p1b)=$&hi fall=1 from=300n > /dev/null
+meas tran on5 when v(p1db)=$&hi fall=1 from=300n > /dev/null
 compose offs values off1 off2 off3 off4 off5 off6 off7
-compose ons values on1 on2 on3 on4 on5 on6
+compose ons values on1 on2 on3 on4 on5
 let gap21 = (vecmin(ons) - vecmax(offs))*1e9
 if gap12 < gap21
   let gap = gap12
@@ -173,6 +183,12 @@ end
 echo "gap_p1_to_p2_ns = $&gap12"
 echo "gap_p2_to_p1_ns = $&gap21"
 echo "min_gap_ns = $&gap"
+
+* The comparator's output latch must be closed (p1 low) before clk starts to fall.
+meas tran tp1lo when v(p1)=$&lo fall=1 from=161n > /dev/null
+meas tran tclkhi when v(clk)=$&hi fall=1 from=161n > /dev/null
+let d = (tclkhi - tp1lo)*1e9
+echo "p1_low_to_clk_fall_ns = $&d"
 
 * calibration copies in cycle 4
 meas tran p1c_cal min v(p1c) from=640n to=780n > /dev/null

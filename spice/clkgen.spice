@@ -10,21 +10,21 @@
 * ------------------------------------------------------------------------------
 
 * p1b is the first stage's own output, one gate ahead of p1.
-xm1  p1b   ph1_in vdd  vdd  sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ p1b 25 fF plus four gates
-xm2  p1b   ph1_in vss  vss  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ p1b 25 fF plus four gates
+xm1  p1b   ph1_in vdd  vdd  sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ p1b 25 fF plus three gates
+xm2  p1b   ph1_in vss  vss  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ p1b 25 fF plus three gates
 xm3  p1    p1b    vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ p1 60 fF
 xm4  p1    p1b    vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ p1 60 fF
 
 * delayed fall
-* The pull-down of m1 goes through R and C so that p1d falls about 1.6 ns after p1 (tt), while it rises with p1.
+* The pull-down of m1 goes through R and C so that p1d falls about 1.4 ns after p1 (tt), while it rises with p1.
 xm5  m1    p1b    vdd  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ charges the delay cap only
 xm6  r1    p1b    vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ small against the resistor
 xr1  m1    r1     vss       rppd w=0.5u l=108u b=0                                                       $ delay R, low TC poly
-xc1  m1    vss               cap_cmim w=3u l=3u                                                            $ delay C, 14 fF
-xm7  p1db  m1     vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ p1db 25 fF on a slow ramp
-xm8  p1db  m1     vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ p1db 25 fF on a slow ramp
-xm9  p1d   p1db   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ p1d 60 fF
-xm10 p1d   p1db   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ p1d 60 fF
+xc1  m1    vss               cap_cmim w=2.2u l=2.2u                                                            $ delay C, 7.6 fF
+xm7  p1db  m1     vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  $ p1db 85 fF, high threshold on the slow ramp
+xm8  p1db  m1     vss  vss  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ weak against xm7, falls on the fast m1 rise
+xm9  p1d   p1db   vdd  vdd  sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ p1d 90 fF
+xm10 p1d   p1db   vss  vss  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ p1d 90 fF
 
 * ------------------------------------------------------------------------------
 * Phase 2
@@ -32,18 +32,18 @@ xm10 p1d   p1db   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p 
 
 xm11 p2b   ph2_in vdd  vdd  sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ as xm1
 xm12 p2b   ph2_in vss  vss  sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  $ as xm2
-xm13 p2    p2b    vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ p2 60 fF
-xm14 p2    p2b    vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ p2 60 fF
+xm13 p2    p2b    vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ p2 60 fF and the clk inverter
+xm14 p2    p2b    vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ p2 60 fF and the clk inverter
 
 * delayed fall
 xm15 m2    p2b    vdd  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ as xm5
 xm16 r2    p2b    vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ as xm6
 xr2  m2    r2     vss       rppd w=0.5u l=108u b=0                                                       $ as xr1
-xc2  m2    vss               cap_cmim w=3u l=3u                                                            $ as xc1
-xm17 p2db  m2     vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ as xm7
-xm18 p2db  m2     vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ as xm8
-xm19 p2d   p2db   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ p2d 60 fF plus DAC NANDs
-xm20 p2d   p2db   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ p2d 60 fF plus DAC NANDs
+xc2  m2    vss               cap_cmim w=2.2u l=2.2u                                                            $ as xc1
+xm17 p2db  m2     vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  $ as xm7
+xm18 p2db  m2     vss  vss  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ as xm8
+xm19 p2d   p2db   vdd  vdd  sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ p2d 90 fF plus DAC NANDs
+xm20 p2d   p2db   vss  vss  sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ p2d 90 fF plus DAC NANDs
 
 * ------------------------------------------------------------------------------
 * Calibration copies
@@ -83,8 +83,10 @@ xm42 dn0   dpb0   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p
 * Comparator clock and reset
 * ------------------------------------------------------------------------------
 
-xm43 clk   p1b    vdd  vdd  sg13_lv_pmos w=0.3u l=0.5u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 1 ns clk edge, soft on the comparator
-xm44 clk   p1b    vss  vss  sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 1 ns clk edge, soft on the comparator
+* clk is high while p2 is low: the comparator resets in phase 2 and decides as phase 2 ends,
+* with x2 held, then stays decided through phase 1 while its output latch is open.
+xm43 clk   p2     vdd  vdd  sg13_lv_pmos w=0.3u l=0.5u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 1 ns clk edge, soft on the comparator
+xm44 clk   p2     vss  vss  sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 1 ns clk edge, soft on the comparator
 xm45 rst   en     vdd  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static level
 xm46 rst   en     vss  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ static level
 

@@ -36,5 +36,5 @@ xcmfb2    x2_p x2_n cmfb2 vcmo vbn2 p1 p1b p2 p2b vdd vss cmfb
 * ------------------------------------------------------------------------------
 * Quantizer
 * ------------------------------------------------------------------------------
-xcmp      x2_p x2_n clk bs bsb vdd vss comparator
+xcmp      x2_p x2_n clk p1 bs bsb vdd vss comparator
 .ends honsa_dsm
