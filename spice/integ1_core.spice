@@ -35,8 +35,10 @@ cw_xin_n  xin_n vss 20f                                          $ wire estimate
 * Own top-plate switches on p1c/p2c, so that calibration holds it idle.
 xcs1_p    cst_p csb_p cap_cmim w=16.28u l=16.28u                 $ 0.4 pF, kT/C and a1 = 0.16
 xcs1_n    cst_n csb_n cap_cmim w=16.28u l=16.28u                 $ 0.4 pF
-xms1i_p   csb_p p1d  xin_p vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ 3 ns on 0.4 pF at 0.5 V, ss_cold
-xms1i_n   csb_n p1d  xin_n vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
+xms1i_p   csb_p p1d  xin_p vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ 22 kOhm at 0.5 V, ss_cold: 0.4 pF tracks the -6 dBFS peak
+xms1ip_p  csb_p p1db xin_p vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ PMOS half for xin above 0.55 V, where the NMOS fades
+xms1i_n   csb_n p1d  xin_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as the p side
+xms1ip_n  csb_n p1db xin_n vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as the p side
 xms1c_p   csb_p p2d  vcmi  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ sets the high-pass, keep Ron small
 xms1c_n   csb_n p2d  vcmi  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
 xms1r_p   cst_p p1c  vcmi  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ top plate, opens first
@@ -54,8 +56,13 @@ xmdtg_n   dtop_n p2 vg_n vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.
 
 xcd1_p    dtop_p dbot_p cap_cmim w=16.28u l=16.28u               $ 0.4 pF, full scale 0.8 V with Cd1 = Cs1
 xcd1_n    dtop_n dbot_n cap_cmim w=16.28u l=16.28u               $ 0.4 pF
-xmdm_p    dbot_p p1d  vcmd  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ only 0.58 V of gate drive at ss_cold
-xmdm_n    dbot_n p1d  vcmd  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
+* The return to VCMD is a transmission gate. From VREFP the PMOS carries the
+* plate down to about 0.6 V; the NMOS, with 0.58 V of gate drive at ss_cold,
+* finishes the last 0.1% near VCMD from either side.
+xmdm_p    dbot_p p1d  vcmd  vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ 15 kOhm at 0.5 V, ss_cold: 0.4 pF to 0.1% in the phase
+xmdmp_p   dbot_p p1db vcmd  vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ pulls the plate down from VREFP
+xmdm_n    dbot_n p1d  vcmd  vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ as the p side
+xmdmp_n   dbot_n p1db vcmd  vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
 * Bit 1 takes the p side to VREFP and the n side to VREFN, so x1 moves against the input.
 xmdp_p    dbot_p dpb1 vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ PMOS, NMOS cannot pass 0.9 V
 xmdp_n    dbot_n dpb0 vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
@@ -66,22 +73,39 @@ xmdn_n    dbot_n dn1  vrefn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps
 * rails a side. Rail one returns from VCMD to VTN in phase 2 and rail zero to
 * VTP, and the n side is wired the other way round, so one code step is
 * 2*Cu*(VTP - VTN)/Cs1 = 0.67 mV at the input. Sharing the rails keeps the
-* clocked switches at four a side whatever the number of bits.
-xmt1r_p   rail1_p p1d vcmd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ up to 134 fF a rail
-xmt1l_p   rail1_p p2d vtn  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ rail one to VTN in phase 2
-xmt0r_p   rail0_p p1d vcmd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as rail one
-xmt0l_p   rail0_p p2d vtp  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ rail zero to VTP in phase 2
-xmt1r_n   rail1_n p1d vcmd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
-xmt1l_n   rail1_n p2d vtp  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
-xmt0r_n   rail0_n p1d vcmd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
-xmt0l_n   rail0_n p2d vtn  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
+* clocked switches at eight a side whatever the number of bits.
+*
+* Every rail switch is a transmission gate whose PMOS sits in its own n-well
+* tied to VCMD. The rails never leave VCMD +- 32 mV, so no junction is forward
+* biased by more than 32 mV, and without the body effect the PMOS conducts
+* about as well as the NMOS there (a PMOS in a VDD well is 1 MOhm/um at 0.5 V,
+* ss_cold).
+xmt1r_p   rail1_p p1d  vcmd vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ up to 134 fF a rail
+xmt1rp_p  rail1_p p1db vcmd vcmd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 134 fF to 0.1% of 32 mV at ss_cold
+xmt1l_p   rail1_p p2d  vtn  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ rail one to VTN in phase 2
+xmt1lp_p  rail1_p p2db vtn  vcmd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as xmt1rp_p
+xmt0r_p   rail0_p p1d  vcmd vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as rail one
+xmt0rp_p  rail0_p p1db vcmd vcmd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as xmt1rp_p
+xmt0l_p   rail0_p p2d  vtp  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ rail zero to VTP in phase 2
+xmt0lp_p  rail0_p p2db vtp  vcmd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ NMOS alone is 100 kOhm/um at VTP, ss_cold
+xmt1r_n   rail1_n p1d  vcmd vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
+xmt1rp_n  rail1_n p1db vcmd vcmd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as the p side
+xmt1l_n   rail1_n p2d  vtp  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
+xmt1lp_n  rail1_n p2db vtp  vcmd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as the p side
+xmt0r_n   rail0_n p1d  vcmd vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
+xmt0rp_n  rail0_n p1db vcmd vcmd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as the p side
+xmt0l_n   rail0_n p2d  vtn  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
+xmt0lp_n  rail0_n p2db vtn  vcmd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as the p side
 
-xtrim0    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim0 vdd vss trim_bit lcap=1.139u   $ 2.13 fF, smallest MIM
-xtrim1    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim1 vdd vss trim_bit lcap=2.329u   $ 4.26 fF
-xtrim2    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim2 vdd vss trim_bit lcap=4.709u   $ 8.52 fF
-xtrim3    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim3 vdd vss trim_bit lcap=9.469u   $ 17.0 fF
-xtrim4    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim4 vdd vss trim_bit lcap=18.99u   $ 34.1 fF
-xtrim5    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim5 vdd vss trim_bit lcap=38.03u   $ 68.2 fF
+* Each bit's switches scale with its capacitor from 3 um at 68 fF, so every
+* bit has the same 2 ns (ss_cold) in series with its rail, down to the
+* 0.15 um minimum.
+xtrim0    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim0 vdd vss trim_bit lcap=1.139u wsw=0.15u   $ 2.13 fF, smallest MIM
+xtrim1    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim1 vdd vss trim_bit lcap=2.329u wsw=0.19u   $ 4.26 fF
+xtrim2    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim2 vdd vss trim_bit lcap=4.709u wsw=0.38u   $ 8.52 fF
+xtrim3    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim3 vdd vss trim_bit lcap=9.469u wsw=0.75u   $ 17.0 fF
+xtrim4    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim4 vdd vss trim_bit lcap=18.99u wsw=1.5u    $ 34.1 fF
+xtrim5    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim5 vdd vss trim_bit lcap=38.03u wsw=3u      $ 68.2 fF
 
 * ------------------------------------------------------------------------------
 * Resonator capacitor Cr
@@ -120,13 +144,15 @@ cw_x1_n   x1_n vss 15f                                           $ wire estimate
 * ------------------------------------------------------------------------------
 * One trim bit, both sides
 * ------------------------------------------------------------------------------
-.subckt trim_bit top_p top_n rail1_p rail0_p rail1_n rail0_n bit vdd vss lcap=1.139u
+.subckt trim_bit top_p top_n rail1_p rail0_p rail1_n rail0_n bit vdd vss lcap=1.139u wsw=0.15u
 xc_p      top_p bot_p cap_cmim w=1.14u l={lcap}   $ length from lcap, binary weight
 xc_n      top_n bot_n cap_cmim w=1.14u l={lcap}   $ as the p side
 xmi       bitb bit vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u       $ static inverter, minimum
 xmip      bitb bit vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ static inverter, minimum
-xm1_p     bot_p bit  rail1_p vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u  $ static, 68 fF at most in 70 ns
-xm0_p     bot_p bitb rail0_p vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ static, as xm1_p
-xm1_n     bot_n bit  rail1_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ as the p side
-xm0_n     bot_n bitb rail0_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ as the p side
+* Static, so width costs no clock load. wsw is set against the bit's
+* capacitor, since at VTP the NMOS is 100 kOhm/um at ss_cold.
+xm1_p     bot_p bit  rail1_p vss sg13_lv_nmos w={wsw} l=0.13u as={0.34u*wsw} ad={0.34u*wsw} ps={2*wsw + 0.68u} pd={2*wsw + 0.68u}   $ from wsw, binary weight
+xm0_p     bot_p bitb rail0_p vss sg13_lv_nmos w={wsw} l=0.13u as={0.34u*wsw} ad={0.34u*wsw} ps={2*wsw + 0.68u} pd={2*wsw + 0.68u}   $ as xm1_p
+xm1_n     bot_n bit  rail1_n vss sg13_lv_nmos w={wsw} l=0.13u as={0.34u*wsw} ad={0.34u*wsw} ps={2*wsw + 0.68u} pd={2*wsw + 0.68u}   $ as the p side
+xm0_n     bot_n bitb rail0_n vss sg13_lv_nmos w={wsw} l=0.13u as={0.34u*wsw} ad={0.34u*wsw} ps={2*wsw + 0.68u} pd={2*wsw + 0.68u}   $ as the p side
 .ends trim_bit

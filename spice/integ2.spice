@@ -33,8 +33,12 @@ xmsqp     sbot_p p2db sbot_n vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=
 * ------------------------------------------------------------------------------
 xcd2_p    stop_p dbot_p cap_cmim w=7.25u l=7.25u                 $ 80 fF, b2 = 0.16
 xcd2_n    stop_n dbot_n cap_cmim w=7.25u l=7.25u                 $ 80 fF
-xmdm_p    dbot_p p1d  vcmd  vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u    $ 80 fF only
-xmdm_n    dbot_n p1d  vcmd  vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ as the p side
+* Transmission gate back to VCMD, as for Cd1: the PMOS brings the plate down
+* from VREFP and the NMOS settles it near VCMD.
+xmdm_p    dbot_p p1d  vcmd  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ 44 kOhm at 0.5 V, ss_cold: 80 fF to 0.1% in the phase
+xmdmp_p   dbot_p p1db vcmd  vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u    $ pulls the plate down from VREFP
+xmdm_n    dbot_n p1d  vcmd  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
+xmdmp_n   dbot_n p1db vcmd  vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ as the p side
 xmdp_p    dbot_p dpb1 vrefp vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ PMOS to VREFP, 80 fF only
 xmdp_n    dbot_n dpb0 vrefp vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ as the p side
 xmdn_p    dbot_p dn0  vrefn vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ NMOS to VREFN, 80 fF only

@@ -9,12 +9,14 @@
 * ------------------------------------------------------------------------------
 * Lengths include the 160 Ohm contact at each end, so the taps sit on their
 * ratios of the 0.8 V span. xr3 and xr4 are identical because VTP - VTN sets the
-* trim step.
+* trim step. They are 4% above VCMD +- 32 mV because the trim array draws its
+* switched-capacitor current from VTP into VTN, which pulls the two taps
+* together by about that much at ss_cold.
 xr1 vcmi  vrefn vss rhigh w=0.5u l=61.67u  b=0 $ 200 kOhm, span 0.25
-xr2 vtn   vcmi  vss rhigh w=0.5u l=51.78u  b=0 $ 168 kOhm, span 0.21
-xr3 vcmd  vtn   vss rhigh w=0.5u l=9.784u  b=0 $ 32 kOhm, span 0.04
-xr4 vtp   vcmd  vss rhigh w=0.5u l=9.784u  b=0 $ 32 kOhm, span 0.04
-xr5 vcmo  vtp   vss rhigh w=0.5u l=5.46u   b=0 $ 18 kOhm, span 0.0225
+xr2 vtn   vcmi  vss rhigh w=0.5u l=51.389u b=0 $ 167 kOhm, span 0.2083
+xr3 vcmd  vtn   vss rhigh w=0.5u l=10.175u b=0 $ 33 kOhm, span 0.0417
+xr4 vtp   vcmd  vss rhigh w=0.5u l=10.175u b=0 $ 33 kOhm, span 0.0417
+xr5 vcmo  vtp   vss rhigh w=0.5u l=5.069u  b=0 $ 17 kOhm, span 0.0208
 xr6 vrefp vcmo  vss rhigh w=0.5u l=107.99u b=0 $ 350 kOhm, span 0.4375
 
 * ------------------------------------------------------------------------------
