@@ -2,20 +2,17 @@
 * ==============================================================================
 * offset.sp                 Untrimmed offset, input shorted, Cs1 idle
 * ==============================================================================
-* The blocks of honsa_dsm less the comparator, whose decisions come from the
-* bench as an alternating pattern, so the DAC charge cancels over each pair of
-* clocks. With the trim at mid-code, whatever x1 gains over 16 clocks is the
-* offset that the search has to cancel, referred to the input through
-* a1 = Cs1/Ci1. Three more windows of 4 clocks at codes 33, 0 and 63 give
-* the trim step and the two ends of the trim range.
+* Decisions come from the bench as an alternating pattern, so the DAC charge
+* cancels over each pair of clocks. With the trim at mid-code, whatever x1
+* gains over 16 clocks is the offset that the search has to cancel, referred
+* to the input through a1 = Cs1/Ci1. The trim step is read over 16 clocks in
+* the switches bench, at every corner, rather than in each mismatch sample.
 
-.param tclk   = 156.25n
-.param a1     = 0.16
-.param tfirst = {2*tclk + 60n}
-.param tlast  = {18*tclk + 60n}
-.param tstep  = {22*tclk + 60n}
-.param tlow   = {26*tclk + 60n}
-.param thigh  = {30*tclk + 60n}
+.param tclk    = 156.25n
+.param a1      = 0.16
+.param trel    = {4*tclk + 10n}
+.param tfirst  = {12*tclk + 60n}
+.param tlast   = {28*tclk + 60n}
 
 * ------------------------------------------------------------------------------
 * Blocks
@@ -30,9 +27,7 @@ xint1     inp inn xin_p xin_n vg_p vg_n x1_p x1_n x2_p x2_n vcmi vcmd vrefp vref
 xota1     vg_n vg_p x1_p x1_n cmfb1 ibias1 vbn1 vdd 0 ota
 xcmfb1    x1_p x1_n cmfb1 vcmo vbn1 p1 p1b p2 p2b vdd 0 cmfb
 xint2     x1_p x1_n vg2_p vg2_n x2_p x2_n vcmi vcmd vrefp vrefn
-+         p1 p1d p1db p2 p2d p2db dn1 dn0 dpb1 dpb0 rst vdd 0 integ2
-xota2     vg2_n vg2_p x2_p x2_n cmfb2 ibias2 vbn2 vdd 0 ota
-xcmfb2    x2_p x2_n cmfb2 vcmo vbn2 p1 p1b p2 p2b vdd 0 cmfb
++         p1 p1d p1db p2 p2d p2db dn1 dn0 dpb1 dpb0 rst2 vdd 0 integ2
 cx2_p     x2_p 0 15f                                             $ comparator input
 cx2_n     x2_n 0 15f
 
@@ -61,38 +56,59 @@ rbs       bs_src  bs  1k
 rbsb      bsb_src bsb 1k
 
 * ------------------------------------------------------------------------------
-* Calibration state, trim codes 32, 33, 0 and 63
+* Calibration state, trim codes 32 and 33
 * ------------------------------------------------------------------------------
-* Codes change early in phase 1, while every trim plate sits at VCMD.
-.param t33 = {18*tclk + 10n}
-.param t0  = {22*tclk + 10n}
-.param t63 = {26*tclk + 10n}
 ven       en    0 {vdd}
 vcal      cal   0 {vdd}
-vtrim0    trim0 0 pwl(0 0 {t33} 0 {t33 + 1n} {vdd} {t0} {vdd} {t0 + 1n} 0 {t63} 0 {t63 + 1n} {vdd})
-vtrim1    trim1 0 pwl(0 0 {t63} 0 {t63 + 1n} {vdd})
-vtrim2    trim2 0 pwl(0 0 {t63} 0 {t63 + 1n} {vdd})
-vtrim3    trim3 0 pwl(0 0 {t63} 0 {t63 + 1n} {vdd})
-vtrim4    trim4 0 pwl(0 0 {t63} 0 {t63 + 1n} {vdd})
-vtrim5    trim5 0 pwl(0 {vdd} {t0} {vdd} {t0 + 1n} 0 {t63} 0 {t63 + 1n} {vdd})
+vtrim0    trim0 0 0
+vtrim1    trim1 0 0
+vtrim2    trim2 0 0
+vtrim3    trim3 0 0
+vtrim4    trim4 0 0
+vtrim5    trim5 0 {vdd}
 
-.ic v(vg_p)=0.3 v(vg_n)=0.3 v(vg2_p)=0.3 v(vg2_n)=0.3
-.ic v(x1_p)=0.55 v(x1_n)=0.55 v(x2_p)=0.55 v(x2_n)=0.55 v(xin_p)=0.3 v(xin_n)=0.3
-.ic v(cmfb1)=0.37 v(cmfb2)=0.24
+* The second integrator is held in its reset. Open loop, it would integrate
+* the offset ramp of x1 into its rails, and a railed OTA2 puts its summing-node
+* difference on Cs2, which x1 then has to charge. Cs2 still loads x1. OTA2
+* and its CMFB are left out, since the reset holds their nodes, and the bench
+* holds x2 at its common mode to save their evaluation in 120 runs.
+vrst2     rst2  0 {vdd}
+vx2       x2_p  0 0.55
+vib2      ibias2 0 0.6                                           $ OTA2's bias diode
 
-.tran 20n {thigh + 10n}
+* ------------------------------------------------------------------------------
+* Defined start
+* ------------------------------------------------------------------------------
+* At 1.08 V neither gmin nor source stepping finds the operating point of the
+* bias cell together with the OTAs, and ngspice falls back to a transient one
+* that leaves OTA1 railed. The bias gates are therefore held for the operating
+* point alone, at a typical level, and released to find their own.
+*
+* For the first clocks the bench holds the summing nodes at 0.3 V, shorts the
+* outputs together and closes the cmfb loop with a continuous source of the
+* same law as the switched-capacitor loop. The integrator's own reset is not
+* used, because it ties the summing nodes to VCMI, which the cal switches load
+* with the coupling capacitors: the start-up charge would then drift VCMI
+* with a time constant of tens of microseconds through the window.
+.ic v(xbias.ngate)=0.27 v(xbias.pgate)={vdd - 0.51} v(cmfb1)=0.355
+.ic v(x1_p)=0.55 v(x1_n)=0.55 v(vg_p)=0.3 v(vg_n)=0.3
+.nodeset v(vcmi)=0.3 v(vcmd)=0.5 v(vtp)=0.532 v(vtn)=0.468 v(vcmo)=0.5525
+.nodeset v(xin_p)=0.3 v(xin_n)=0.3
+
+vhold     hold 0 pwl(0 {vdd} {trel} {vdd} {trel + 1n} 0)
+vsum      sum  0 0.3
+ssum_p    vg_p sum  hold 0 bench_switch
+ssum_n    vg_n sum  hold 0 bench_switch
+sx1       x1_p x1_n hold 0 bench_switch
+bcm1      cm1  0 v = v(vbn1) + 0.5*(v(x1_p) + v(x1_n)) - v(vcmo)
+scm1      cm1  cmfb1 hold 0 bench_switch
+.model bench_switch sw vt={vdd/2} vh=0.05 ron=1k roff=1e14
+
+.tran 20n {tlast + 10n}
 .meas tran x1p_first find v(x1_p) at={tfirst}
 .meas tran x1n_first find v(x1_n) at={tfirst}
 .meas tran x1p_last  find v(x1_p) at={tlast}
 .meas tran x1n_last  find v(x1_n) at={tlast}
-.meas tran x1p_step  find v(x1_p) at={tstep}
-.meas tran x1n_step  find v(x1_n) at={tstep}
-.meas tran x1p_low   find v(x1_p) at={tlow}
-.meas tran x1n_low   find v(x1_n) at={tlow}
-.meas tran x1p_high  find v(x1_p) at={thigh}
-.meas tran x1n_high  find v(x1_n) at={thigh}
+.meas tran x1cm_mv   param='500*(x1p_first + x1n_first)'
 .meas tran vos_mv    param='1000*((x1p_last - x1n_last) - (x1p_first - x1n_first))/(16*a1)'
-.meas tran trim_step_mv param='1000*((x1p_step - x1n_step) - (x1p_last - x1n_last))/(4*a1) - vos_mv'
-.meas tran trim_low_mv  param='1000*((x1p_low - x1n_low) - (x1p_step - x1n_step))/(4*a1) - vos_mv'
-.meas tran trim_high_mv param='1000*((x1p_high - x1n_high) - (x1p_low - x1n_low))/(4*a1) - vos_mv'
 .end
