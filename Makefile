@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN     := build/signoff/honsa.sim.conversion/spec/conversion/tt
 
-.PHONY: all install tables sizing sim test check clean
+.PHONY: all install tables sizing sim soak accuracy test check clean
 
 all: check
 
@@ -34,8 +34,17 @@ sizing: tables
 # ------------------------------------------------------------------------------
 sim: install
 	$(SIGNOFF) sim signoff/honsa.toml conversion --corner tt
-	SIGNOFF_VDD=1.2 $(PYTHON) -m honsa.conversion sndr $(RUN) --tone 40625 --plot build/spectrum.png
+	cp $(RUN)/spectrum.png build/spectrum.png
 	@echo "spectrum: build/spectrum.png"
+
+# 3000 decisions of the comparator at every corner, recorded in the
+# simulation cost note
+soak: install
+	$(SIGNOFF) sim signoff/honsa.toml soak_long --corner tt,ss_cold,ss_hot,ff_hot -j 4
+
+# Integrator outputs at the sign-off settings against a tight reference
+accuracy: install
+	$(SIGNOFF) sim signoff/honsa.toml accuracy --corner tt
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -16,10 +16,10 @@ listed in ``signoff/pending`` under that part.
 =====  ========  ==================================================  ==================================================  ==============================================
 Case   Severity  Failing case                                        Fix                                                 Covered by
 =====  ========  ==================================================  ==================================================  ==============================================
-R1     serious   Both summing nodes carry a trim array, so one code  VTP and VTN at VCMD +- 32 mV, step 0.67 mV, range   residual_offset (pending with the model and
-                 step with VTP - VTN = 128 mV is 1.3 mV; an offset   +-21 mV; the residual is budgeted as one full step  FSM); the offset bench prints the step and the
-                 of 0.6 mV ends 1.24 mV away after the search.                                                           range ends: step 0.59 to 0.67 mV over 30
-                                                                                                                         samples at tt, ends -21.2 and +20.6 mV
+R1     serious   Both summing nodes carry a trim array, so one code  VTP and VTN at VCMD +- 32 mV (33 mV drawn against   residual_offset (pending with the model and
+                 step with VTP - VTN = 128 mV is 1.3 mV; an offset   the sag under the trim load), step 0.67 mV,         FSM); own rows trim_step, trim_range_low and
+                 of 0.6 mV ends 1.24 mV away after the search.       range +-21 mV; the residual is budgeted as one      trim_range_high: step 0.55 to 0.70 mV, ends
+                                                                     full step                                           at least 20.6 mV, every corner
 R2     serious   With Cs1 switching during the search, the trim      Cs1 held idle (both plates at VCMI) while cal is    offset bench runs in that state; residual_offset
                  also cancels Cs1's share of the OTA offset, which   high; the offset bench runs in that state           and the whole-circuit calibration run (pending)
                  the coupling node removes after release (2 mV
@@ -27,10 +27,10 @@ R2     serious   With Cs1 switching during the search, the trim      Cs1 held id
 R3     serious   With 4 uA a branch OTA1 slews for 65 ns of the      Branch currents sized from the 0.26 pC step (about  conversion at every corner (open); the settling
                  68 ns phase at tt; the tone is compressed by 0.8    10 uA a branch), rppd bias resistor, slew-limited   bench reads 0.2 fC at tt and 5.0 fC (2 % of the
                  to 1.9 dB at ss_cold.                               settling in the model                               step) at ss_cold at the worst phase-2 step
-R4     serious   At about 7 us a PSP evaluation a 300-device top     Per-clock cost measured (2.2 s a clock alone, 5.1   CI wall time printed by .ci/run; per-clock cost
-                 costs 1 to 2.5 s a clock, past the bench time-out   s loaded), short lead-in with Cc at its steady      in the simulation cost note; still open: the
-                 and the CI budget.                                  charge, long bench first, minutes set, the fault    whole record would take about 76 minutes
-                                                                     on the short stability row
+R4     serious   At about 7 us a PSP evaluation a 300-device top     Per-clock cost measured, short lead-in with Cc at   CI wall and CPU time printed by .ci/run; the
+                 costs 1 to 2.5 s a clock, past the bench time-out   its steady charge, long bench first, minutes set,   record took 3101 s at tt (simulation cost note,
+                 and the CI budget.                                  the fault on the short stability row, reltol 1e-3   section 4); 1.2 s a clock against 1.0 s asked
+                                                                     and trtol 60 with the front end
 R5     serious   A 2048-clock record of a loop without NTF zeros     Resonator Cr = 5 fF (g = 2e-3) puts the zeros near  conversion_tt; sndr and peak_sndr (pending with
                  falls below 66 dB about one time in eight.          32 kHz; the minimum over 40 short records is 69 dB  the model)
 R6     moderate  The held-phase noise method weights OTA1's noise    OTA1 input noise budgeted at about 23 nV/rtHz       noise row
@@ -44,7 +44,58 @@ S1     serious   During the search the input is DC and Cr stays      Cr is held 
                                                                                                                          honsa_cal in signoff/pending
 =====  ========  ==================================================  ==================================================  ==============================================
 
-2. Checked and found sound
+2. Review of the first cut
+--------------------------
+
+The first transistor cut was reviewed again after it was built, by runs of
+copied decks at one corner at a time. The following table gives each case,
+its fix and the run or row that covers it. Rows named in it are rows of
+``signoff/honsa.toml``; own rows are those that the locked limits do not
+hold.
+
+=====  ========  ==================================================  ==================================================  ==============================================
+Case   Severity  Failing case                                        Fix                                                 Covered by
+=====  ========  ==================================================  ==================================================  ==============================================
+C1     serious   Long transients stop with "timestep too small":     Every long transient that holds the comparator      tests/test_frontend.py (the frozen case stops
+                 after a failed Newton attempt ngspice 45 retries    runs through honsa/frontend.py, which puts the      in clock 30 in the binary and runs to its end
+                 from the failed iterate, and a NaN left there is    last accepted solution back before each retry       through the front end); the conversion,
+                 inherited by every smaller retry.                                                                       agreement, highpass and soak benches
+C2     serious   A clock costs 2.2 s, so the record needs 76 min.    reltol 1e-3 and trtol 60 with the front end,        simulation cost note, sections 2 to 4; open:
+                                                                     judged by the tone gain and the soak; the forced-   1.2 s a clock at tt against 1.0 s, and the
+                                                                     decision comparison misses its bound                forced-decision bound (signoff/pending)
+C3     serious   The DAC plates do not return to VCMD at ss_cold     Transmission gates for Cd1 and Cd2, sized for       own rows cd1_residue_refp/refn and
+                 (0.82 V left on the plate that was on VREFP).       their plate in the phase at ss_cold                 cd2_residue_refp/refn, every corner
+C4     serious   The trim loses its binary weights at ss_cold (the   Rail switches as transmission gates with their      own rows trim_carry, trim_step, trim_range_low
+                 major carry goes the wrong way).                    PMOS in a VCMD well, bit switches scaled to the     and trim_range_high, every corner
+                                                                     bit; ladder taps 4% wider against the sag of
+                                                                     VTP - VTN under the trim load
+C5     serious   The offset bench reads start-up, not offset, at     Bias gates held for the operating point, the        offset_untrimmed, every corner; a fallen-back
+                 1.08 V: the operating point falls back and leaves   summing nodes held by the bench for four clocks,    operating point fails the run (honsa/runlog.py)
+                 OTA1 railed.                                        the second integrator held in reset, window
+                                                                     from clock 12, trim step over 16 clocks in the
+                                                                     switches bench
+C6     serious   VCMI is loaded by the coupling capacitors'          Not mended here; the corners and mismatch work      refgen bench with the precharge load (to come)
+                 precharge, relaxing with about 22 us at ss_cold.    sizes the ladder or a buffer and the wait
+C7     moderate  The noise row at ff_hot (62.0 uV) is mostly gate    Not mended here; capacitor scaling is chosen in     noise (pending)
+                 leakage shot noise that the held-phase method       the corners and mismatch work
+                 overstates; ss_cold does not converge.
+C8     moderate  The comparator loses its latch state at sf, 1.32    The output latch of C14; the comparator bench ran   soak rows at the locked corners; the crossings
+                 V, 70 C and at ff_hot with wcs passives.            at both crossings with no wrong decision            are kept as rows with the corners work
+C9     moderate  Block benches bias the OTAs from an ideal 2 uA.     Not mended here; closed with the corners work       stability and ota benches (to come)
+C10    moderate  Cs1's input switch compresses by 2% at the          Transmission gate, 2 um NMOS and 2 um PMOS          own row cs1_sampling_gain, every corner
+                 -6 dBFS peak at ss_cold.
+C11    moderate  The settling bench overstates the charge error      Not mended here; closed with the corners work       settling bench (to come)
+                 and reads before the loops settle.
+C12    low       OTA1's gain falls to about 42 dB at +-0.18 V a      Not mended here; closed with the corners work       ota bench (to come)
+                 side at ff_hot.
+C13    low       OTA2 is OTA1's cell at a quarter of the current.    Not mended here; closed with the corners work       stability (to come)
+C14    serious   The SR latch parks between the rails when one       The comparator decides as phase 2 ends and writes   own rows soak_wrong_decisions,
+                 step spans the comparator's reset edge: six         bs into a latch open only while p1 is high, so      soak_unsettled_outputs and soak_decision_time,
+                 mid-rail bits in 2048 clocks.                       its inputs never move while it holds                every corner; 3000 decisions at every corner
+                                                                                                                         (make soak)
+=====  ========  ==================================================  ==================================================  ==============================================
+
+3. Checked and found sound
 --------------------------
 
 The following cases were worked through and needed no change: the high-pass

@@ -102,28 +102,94 @@ With trtol 70 or more the comparator bench still failed at ff_hot, and at
 tt with trtol 150, although it passed at every corner with trtol 7, 15 and
 30. The looser control lets one step of about 0.6 ns span the falling clock,
 and Newton then settles the SR latch in its other state, which both inputs
-low allow. The sign-off settings use trtol 30, which costs about twice as
-much per clock as trtol 150.
+low allow. The sign-off settings were held at trtol 30 until the latch
+itself was replaced (section 13).
 
 11. Stops with "timestep too small"
 -----------------------------------
 
-Long runs stopped every few hundred clocks, always just after a rising
-edge of phase 1, and always naming vcmi, the first node of the matrix. Once
-the step has been cut to 1e-19 s the round-off of the capacitor currents
-exceeds the default current tolerance, and Newton never converges again.
-``abstol=1e-10`` and ``gmin=1e-10`` are now set for every run. Both are far
-below the currents and conductances that matter here (the summing node
-leaks well under 1 nA through them, against 0.5 uA of signal current).
+Long runs stopped every few hundred clocks, always about 1 ns after a
+rising edge of phase 1 or at its fall, and always naming vcmi, the first
+node of the matrix. The tolerances were blamed at first, and abstol and gmin
+of 1e-10 moved the stops without removing them. The cause is in ngspice 45:
+when Newton fails on a step, the step is divided by 8 and the retry starts
+from the iterate that failed, and the PSP devices linearize at that iterate
+with no predictor. A diverged attempt now and then leaves NaN in the
+solution, so every smaller retry inherits it until the step reaches delmin.
+No tolerance cures this. Every long transient that holds the comparator now
+runs through ``honsa/frontend.py``, which copies the solution at each
+accepted step through libngspice's synchronous callback and puts it back
+before a retry. The frozen case in ``tests/cases/comparator_stop.spice``
+stops in clock 30 in the ngspice binary and runs to its end through the
+front end, with three retried steps repaired (``tests/test_frontend.py``).
 
 12. Offset spread at 1.08 V
 ---------------------------
 
 The offset bench read 3 sigma of 85.7 mV at ss_cold and 43.1 mV at ss_hot,
-against 1.3 mV at tt and 1.5 mV at ff_hot, and at ss_cold the trim step
-read anywhere from -50 to +32 mV instead of 0.67 mV. At both slow corners
-the operating point converged only by ngspice's transient fallback, and the
-16-clock window starts two clocks later, before the integrators and CMFB
-loops have settled, so the drift it reads is mostly start-up. The cause is
-not mended yet: a longer settling time before the window, and initial
-conditions that follow the corner, are the next steps. The row stays open.
+against 1.3 mV at tt and 1.5 mV at ff_hot. At both slow corners the
+operating point converged only by ngspice's transient fallback, which left
+VCMI at 0.45 V and OTA1 railed, and the window opened two clocks later. Four
+causes were found and mended in the bench:
+
+- Gmin and source stepping fail on the bias cell together with the OTAs at
+  1.08 V (each converges alone). The bias gates are held at a typical level
+  for the operating point only.
+- The integrator's own reset ties the summing nodes to VCMI, and with cal
+  high VCMI carries the two coupling capacitors. The start-up step of x1
+  then moved VCMI by up to 50 mV, which took tens of microseconds to return.
+  The bench now holds the summing nodes at 0.3 V from its own source and
+  closes the common-mode loops with a continuous source for four clocks.
+- Open loop, the second integrator ramps the offset of x1 into its rails
+  within about 30 clocks, and a railed OTA2 loads x1 through Cs2. It is
+  held in its reset, which still lets Cs2 load x1.
+- A run whose operating point falls back now fails, through the post
+  script ``honsa/runlog.py``.
+
+13. SR latch parked between the rails
+-------------------------------------
+
+In a whole record at reltol 1e-3 the NOR latch after the StrongARM sat at
+0.65 V for the whole of phase 2 in six clocks of 2048: one step spanned the
+comparator's reset edge, both latch inputs fell together, and Newton settled
+the latch on its balanced point. The comparator now decides as phase 2 ends
+(its clock is the inverse of p2) and writes bs into a latch that is open only
+while p1 is high, through series NMOS gated by p1 and a weak keeper. The
+StrongARM resets as the next phase 2 starts, six nanoseconds and two source
+breakpoints after the latch has closed, so its inputs never move while it
+holds.
+
+14. Decisions inverted by the time step
+---------------------------------------
+
+With the decision moved to the end of phase 2 it fell in a quiet stretch
+where ngspice's steps had grown to 0.2 to 0.5 ns. The backward-difference
+integration of a regeneration that is fast against its step can come out
+with the wrong sign, and 10 of 12 comparator bench decisions up to +-10 mV
+came out inverted at tt. The StrongARM now regenerates more slowly (latch
+PMOS 0.3 um long, 1 um square gates of the isolating inverters on lp and
+ln), which costs about 2 ns of decision time.
+
+15. Switches at 1.08 V, slow and cold
+-------------------------------------
+
+The NMOS switches that return the DAC plates to VCMD, the trim rail and bit
+switches and the input switch of Cs1 had 0.5 to 0.6 V of gate drive at
+ss_cold. The plate that had been on VREFP ended phase 1 about 100 mV above
+VCMD (Cd1) and 130 mV (Cd2), the trim carry from code 31 to 32 went the
+wrong way by 1.1 mV, and the sampling gain of Cs1 was 0.8% low at the
+-6 dBFS peak. These switches are now transmission gates, each sized to its
+capacitor, with the trim rail PMOS in a well tied to VCMD so that the body
+effect does not weaken it. The trim bits stay NMOS but scale with their
+capacitor.
+
+16. Trim range short at ss_cold
+-------------------------------
+
+With the trim switches settling, the range above code 32 read 19.6 mV at
+ss_cold against 20 mV. The trim array draws its switched-capacitor current
+from VTP into VTN through the ladder, which pulls the two taps together by
+about 4% at the high resistance of the wcs corner; larger tap capacitors do
+not help, because the sag is the mean current. The ladder segments between
+VTN, VCMD and VTP were made 4% longer, at the expense of the segments beyond
+them, so that VCMI and VCMO stay where they were.

@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# dsm.py                    Long transients of honsa_dsm
+# ==============================================================================
+"""Command benches on the whole modulator, run through the ngspice front end.
+
+    python3 benches/dsm.py conversion     2048 clocks at a -6 dBFS tone: SNDR, power
+    python3 benches/dsm.py agreement      two tone periods: tone gain, x1 RMS
+    python3 benches/dsm.py highpass       a step at the source: decay at xin
+
+Each writes its deck in $SIGNOFF_DIR around benches/dsm_stimulus.inc, with
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, and exits non-zero when the run does
+not reach its stop time or its operating point fell back to a transient one.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from honsa import conversion, decay, frontend, spectrum  # noqa: E402
+
+CLOCK_HZ   = 6.4e6
+FULL_SCALE = 0.8
+AMPLITUDE  = 0.2        # per side, -6 dBFS
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+# conversion: 13 cycles in 2048 clocks put the tone on bin 13 (40.625 kHz).
+# agreement: the tone makes exactly two periods in 315 clocks.
+# highpass: no tone, a 0.2 V differential step at 2 us, read once a clock in
+# phase 2 while Cs1 is away from the coupling node.
+RECORDS = {
+    "conversion": dict(lead=16, clocks=2048, tone=40625.0, amp=AMPLITUDE, step=0.0, t_step=1.0),
+    "agreement":  dict(lead=24, clocks=315, tone=2 * CLOCK_HZ / 315, amp=AMPLITUDE, step=0.0, t_step=1.0),
+    "highpass":   dict(lead=0, clocks=160, tone=40625.0, amp=0.0, step=0.2, t_step=2e-6),
+}
+
+SAVES = {
+    "conversion": "v(bs) i(vdd) i(vrp) i(vrn)",
+    "agreement":  "v(bs) v(xdut.x1_p) v(xdut.x1_n)",
+    "highpass":   "v(xdut.xin_p) v(xdut.xin_n)",
+}
+
+CONTROL = {
+    "conversion": """linearize v(bs)
+wrdata bs.txt v(bs)""",
+    "agreement": """linearize v(bs) v(xdut.x1_p) v(xdut.x1_n)
+wrdata bs.txt v(bs)
+let x1 = v(xdut.x1_p) - v(xdut.x1_n)
+wrdata x1.txt x1""",
+    "highpass": """linearize v(xdut.xin_p) v(xdut.xin_n)
+let xin = v(xdut.xin_p) - v(xdut.xin_n)
+wrdata xin.txt xin""",
+}
+
+MEASURES = {
+    "conversion": """.meas tran idd avg i(vdd) from={tsmp} to={tsmp + (count - 1)*tclk}
+.meas tran irp avg i(vrp) from={tsmp} to={tsmp + (count - 1)*tclk}
+.meas tran irn avg i(vrn) from={tsmp} to={tsmp + (count - 1)*tclk}
+.meas tran power_uw param='-1e6*(vdd*idd + 0.9*irp + 0.1*irn)'""",
+    "agreement": "",
+    "highpass": "",
+}
+
+
+def deck(bench, header, netlist):
+    record = RECORDS[bench]
+    stimulus = (ROOT / "benches" / "dsm_stimulus.inc").read_text()
+    stimulus = stimulus.replace(".include ../spice/honsa_dsm.spice", f'.include "{ROOT}/spice/honsa_dsm.spice"')
+    return f"""* {bench} at {os.environ.get('SIGNOFF_CORNER', '?')}
+.include "{header}"
+.include "{netlist}"
+.param ftone   = {record['tone']!r}
+.param amp     = {record['amp']}
+.param vcm_lna = 0.6
+.param lead    = {record['lead']}
+.param count   = {record['clocks']}
+.param step    = {record['step']}
+.param t_step  = {record['t_step']!r}
+{stimulus}
+.save {SAVES[bench]}
+.tran {{tclk}} {{tsmp + (count - 1)*tclk}} {{tsmp}}
+{MEASURES[bench]}
+.control
+run
+{CONTROL[bench]}
+quit
+.endc
+.end
+"""
+
+
+def measured(log, name):
+    """A value that a .meas printed, as ngspice writes it in the log."""
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", Path(log).read_text(errors="replace"))
+    if len(found) != 1:
+        raise ValueError(f"{log}: expected one value of {name}, found {len(found)}")
+    value = float(found[0])
+    if not math.isfinite(value):
+        raise ValueError(f"{log}: {name} is {value}")
+    return value
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def bits(folder, supply, count):
+    _, levels = spectrum.read_trace(folder / "bs.txt")
+    result = spectrum.to_bits(levels, supply / 2)
+    if len(result) != count:
+        raise ValueError(f"expected {count} decisions, read {len(result)}")
+    return result
+
+
+def figures(bench, folder, log, supply):
+    record = RECORDS[bench]
+    if bench == "conversion":
+        samples = bits(folder, supply, record["clocks"])
+        conversion.plot(samples, record["tone"], folder / "spectrum.png")
+        return {"sndr_db": spectrum.sndr_db(samples, CLOCK_HZ, record["tone"]),
+                "power_uw": measured(log, "power_uw")}
+    if bench == "agreement":
+        samples = bits(folder, supply, record["clocks"])
+        _, x1 = spectrum.read_trace(folder / "x1.txt")
+        return {"tone_gain_db": spectrum.tone_gain_db(samples, CLOCK_HZ, record["tone"], FULL_SCALE, 2 * record["amp"]),
+                "integ1_rms_mv": math.sqrt(np.mean(x1 ** 2)) * 1e3}
+    time, value = spectrum.read_trace(folder / "xin.txt")
+    start = record["t_step"] + 0.5e-6
+    return {"tau_us": decay.decay_tau(time, value, start, time[-1]) * 1e6}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="benches/dsm.py")
+    parser.add_argument("bench", choices=sorted(RECORDS))
+    options = parser.parse_args(arguments)
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    path = folder / f"{options.bench}.sp"
+    path.write_text(deck(options.bench, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    log = folder / f"{options.bench}.log"
+    result = frontend.run(path, log)
+    if not result.ok:
+        print(f"{options.bench}: {result.summary()}", file=sys.stderr)
+        return 1
+    print(f"# {result.summary()}")
+    for name, value in figures(options.bench, folder, log, supply).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
