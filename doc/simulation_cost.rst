@@ -28,7 +28,11 @@ when a step is retried it puts them back, so the retry starts from the last
 accepted solution. It checks the layout of the circuit structure at the
 first callback and refuses to run when any check fails, and it fails a run
 that stops inside its record or whose operating point fell back to a
-transient one. The following table gives the runs that show it.
+transient one. Through the library, ngspice prints "timestep too small" at
+exactly the stop time of every run (its clamp of the final step); the front
+end accepts that line only when the last accepted time equals the stop time,
+so such a line in a front end's log is not a stop. The following table gives
+the runs that show it.
 
 ==================================================  =========================  ==========================================
 Run                                                 ngspice binary             Front end
