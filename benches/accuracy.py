@@ -16,11 +16,12 @@ difference is the simulator's own.
 
 The bound is a tenth of the in-band noise that x1 carries in this open
 loop: the budgeted 50 uV at the input through a1/(1 - z^-1), whose RMS over
-20 to 50 kHz is 5.15, that is 258 uV, so 26 uV. Adjacent clocks are
-averaged first, which removes the alternation of the DAC at fs/2 and keeps
-every frequency of the band, and the mean is removed.
+20 to 50 kHz is 5.15, that is 258 uV, so 26 uV. The difference is taken in
+band from a Hann-windowed periodogram (200 clocks resolve one bin there),
+as it is and less the part that follows x1 or its running sum and a
+straight line.
 
-    python3 benches/accuracy.py [--clocks 200] [--reference "reltol=1e-4 trtol=7"]
+    python3 benches/accuracy.py [--clocks 200] [--reference "method=gear reltol=1e-5 trtol=7"]
 """
 
 import argparse
@@ -158,21 +159,40 @@ def noise_gain(a1=0.16, fs=1 / TCLK, band=BAND, points=3001):
     return float(np.sqrt(np.mean(gain ** 2)))
 
 
-def differences(first, second, skip):
-    """RMS of the difference, as it is and with adjacent clocks averaged and the mean removed."""
-    first, second = np.asarray(first, dtype=float)[skip:], np.asarray(second, dtype=float)[skip:]
-    if len(first) != len(second) or len(first) < 16:
-        raise ValueError(f"records of {len(first)} and {len(second)} samples cannot be compared")
-    difference = first - second
-    paired = (difference[1:] + difference[:-1]) / 2
-    paired = paired - paired.mean()
-    return float(np.sqrt(np.mean(difference ** 2))), float(np.sqrt(np.mean(paired ** 2)))
+def in_band(values, fs=1 / TCLK, band=BAND):
+    """RMS of a record's part between the band edges, from a Hann-windowed periodogram."""
+    values = np.asarray(values, dtype=float)
+    if len(values) < 16:
+        raise ValueError(f"{len(values)} samples are too few")
+    window = np.hanning(len(values))
+    spectrum = np.abs(np.fft.rfft((values - values.mean()) * window)) ** 2 * 2 / (np.sum(window ** 2) * len(values))
+    frequency = np.fft.rfftfreq(len(values), 1 / fs)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if not np.any(inside):
+        raise ValueError("no bin of the record falls in the band")
+    return float(np.sqrt(spectrum[inside].sum()))
+
+
+def differences(trace, reference, skip):
+    """In-band RMS of trace - reference, as it is and less its fit to 1, the
+    clock count, the reference and its running sum.
+
+    A part that follows x1 or its running sum is a gain or a leak of the
+    integrator, which the loop does not see, and a straight line is an offset.
+    """
+    trace, reference = np.asarray(trace, dtype=float)[skip:], np.asarray(reference, dtype=float)[skip:]
+    if len(trace) != len(reference) or len(trace) < 16:
+        raise ValueError(f"records of {len(trace)} and {len(reference)} samples cannot be compared")
+    difference = trace - reference
+    basis = np.column_stack([np.ones(len(trace)), np.arange(len(trace)), reference, np.cumsum(reference)])
+    solution, *_ = np.linalg.lstsq(basis, difference, rcond=None)
+    return in_band(difference), in_band(difference - basis @ solution)
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="benches/accuracy.py")
     parser.add_argument("--clocks", type=int, default=200)
-    parser.add_argument("--reference", default="method=gear reltol=1e-4 trtol=7")
+    parser.add_argument("--reference", default="method=gear reltol=1e-5 trtol=7")
     options = parser.parse_args(arguments)
 
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -190,9 +210,9 @@ def main(arguments=None):
         print(f"# {result.summary()}")
         traces[name] = spectrum.read_trace(folder / f"{name}_x1.txt")[1]
 
-    raw, paired = differences(traces["signoff"], traces["reference"], LEAD)
-    print(f"x1_difference_raw_uv = {raw * 1e6:.4g}")
-    print(f"x1_difference_uv = {paired * 1e6:.4g}")
+    whole, rest = differences(traces["signoff"], traces["reference"], LEAD)
+    print(f"x1_difference_uv = {whole * 1e6:.4g}")
+    print(f"x1_difference_less_gain_uv = {rest * 1e6:.4g}")
     print(f"x1_bound_uv = {0.1 * NOISE_IN_UV * noise_gain():.4g}")
     return 0
 

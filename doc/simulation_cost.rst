@@ -89,8 +89,12 @@ in-band noise that x1 carries in this open loop is the budgeted 50 uV
 through a1/(1 - z^-1), 258 uV over 20 to 50 kHz, so the bound is 26 uV. The
 following table gives the difference from a reference at reltol 1e-5 and
 trtol 7, in band (the one bin of 32 kHz that 200 clocks resolve), as it is
-and after the part that follows x1 itself (a gain of the integrator, which
-the loop does not see) and a straight line (an offset) are removed.
+and after the part that follows x1 or its running sum (a gain or a leak of
+the integrator, which the loop does not see) and a straight line (an offset)
+are removed. Each row is a run of the bench's deck with the options set as
+given, all on one copy of the block netlists taken before the clock
+generator's last resizing; ``make accuracy`` repeats the comparison at the
+sign-off settings on the present blocks.
 
 =======================  ================  ==========================
 Setting                  In band           Less gain and offset
@@ -99,11 +103,13 @@ reltol 1e-4, trtol 7     60 uV             5 uV
 reltol 1e-4, trtol 30    210 uV            77 uV
 reltol 1e-3, trtol 7     546 uV            69 uV
 reltol 1e-3, trtol 30    235 uV            118 uV
+reltol 1e-3, trtol 60    1248 uV           227 uV
 =======================  ================  ==========================
 
 Only reltol 1e-4 with trtol 7, at about 3.4 s a clock, meets the bound.
-Every setting that fits the cost of a clock misses it, so this comparison is
-not met, and the sign-off settings rest on the two comparisons that follow.
+Every setting that comes near the cost of a clock misses it, the sign-off
+settings (trtol 60) by the widest margin, so this comparison is not met, and
+the sign-off settings rest on the two comparisons that follow.
 The samples also carry a white part of 50 to 650 uV between neighbouring
 clocks, which does not accumulate and so is not charge.
 

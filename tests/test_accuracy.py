@@ -12,24 +12,36 @@ SPEC = importlib.util.spec_from_file_location("accuracy", ROOT / "benches" / "ac
 accuracy = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(accuracy)
 
-
-def test_alternation_and_offset_are_not_counted():
-    clocks = np.arange(100)
-    reference = 0.05 * np.sin(2 * np.pi * clocks / 160)
-    other = reference + 1e-3 + 2e-4 * (-1) ** clocks
-    raw, paired = accuracy.differences(other, reference, 0)
-    assert raw == pytest.approx(np.sqrt(1e-3 ** 2 + 2e-4 ** 2), rel=1e-6)
-    assert paired == pytest.approx(0, abs=1e-12)
+CLOCKS = np.arange(2000)
 
 
-def test_in_band_difference_is_counted_in_both_orders():
-    clocks = np.arange(200)
-    reference = np.zeros(200)
-    other = 1e-5 * np.sin(2 * np.pi * 40e3 * clocks * accuracy.TCLK)
-    first = accuracy.differences(other, reference, 0)[1]
-    second = accuracy.differences(reference, other, 0)[1]
-    assert first == pytest.approx(second)
-    assert first == pytest.approx(1e-5 / np.sqrt(2), rel=0.05)
+def tone(frequency, amplitude):
+    return amplitude * np.sin(2 * np.pi * frequency * CLOCKS * accuracy.TCLK)
+
+
+def test_in_band_tone_is_read_at_its_rms():
+    assert accuracy.in_band(tone(40e3, 1e-5)) == pytest.approx(1e-5 / np.sqrt(2), rel=0.02)
+
+
+def test_out_of_band_tone_and_offset_are_not_read():
+    values = tone(400e3, 1e-3) + 5e-3
+    assert accuracy.in_band(values) < 1e-3 * 0.01
+
+
+def test_gain_and_offset_are_removed_but_not_noise():
+    reference = tone(32e3, 0.1)
+    trace = reference * (1 + 3e-3) + 1e-4 * np.cumsum(reference) + 2e-4 + 1e-6 * CLOCKS
+    whole, rest = accuracy.differences(trace, reference, 0)
+    assert whole > 100e-6 and rest < 1e-7
+    extra = tone(40e3, 2e-5)
+    whole, rest = accuracy.differences(reference + extra, reference, 0)
+    assert rest == pytest.approx(whole, rel=0.3)
+
+
+def test_difference_is_the_same_in_both_orders():
+    reference = tone(32e3, 0.1)
+    trace = reference + tone(40e3, 2e-5)
+    assert accuracy.differences(trace, reference, 0)[0] == pytest.approx(accuracy.differences(reference, trace, 0)[0])
 
 
 def test_records_of_other_lengths_fail():
@@ -42,8 +54,7 @@ def test_noise_gain_of_the_integrator():
     assert accuracy.noise_gain() == pytest.approx(5.15, abs=0.02)
 
 
-def test_ideal_loop_keeps_its_integrators_in_range():
+def test_ideal_loop_keeps_its_bits_balanced():
     bits = accuracy.ideal_bits(2048, accuracy.TONE_HZ, accuracy.AMPLITUDE)
     assert set(np.unique(bits)) == {-1.0, 1.0}
-    mean = bits.mean()
-    assert abs(mean) < 0.05
+    assert abs(bits.mean()) < 0.05

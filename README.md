@@ -34,8 +34,10 @@ its worst corner, on the schematic with junction areas and wire estimates.
 Each figure comes from `signoff sim signoff/honsa.toml BENCH` at the corners
 of the locked limits (tt; ss, 1.08 V, -10 C and 70 C; ff, 1.32 V, 70 C),
 run on 2026-12-21 on the committed circuit; `signoff run` in `.ci/run`
-judges the same rows. Rows marked open are not met and stand in
-`signoff/pending` with their reason.
+judges the same rows. In the conversion run the bench's plot step failed
+for want of matplotlib in that shell (`make install` provides it), so its
+two figures were read from the run's folder by the bench's own code. Rows
+marked open are not met and stand in `signoff/pending` with their reason.
 
 | Row | Limit | Figure (worst corner) | Bench | Status |
 |---|---|---|---|---|
