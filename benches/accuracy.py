@@ -5,7 +5,9 @@
 """Command bench: the modulator's blocks less the comparator, with the
 decisions forced from the bench, at the sign-off settings and at a tight
 reference. Prints the RMS difference of x1 between the two runs, sampled
-once a clock at the end of phase 1.
+once a clock at the end of phase 1: at the corner where the bench's phase 1
+begins to fall, a breakpoint of its source, so that both runs hold a time
+point there and neither sample is interpolated between steps.
 
 The decisions are those of the ideal loop for the same -6 dBFS tone, so x1
 stays in its range over the record although the loop is open. The second
@@ -43,6 +45,7 @@ AMPLITUDE  = 0.2
 LEAD       = 8
 TONE_HZ    = 40625.0
 TAU_HP     = 19.53e-6
+SAMPLE     = 71.125e-9  # the corner where vph1 begins to fall
 
 NOISE_IN_UV = 50.0
 BAND        = (20e3, 50e3)
@@ -80,7 +83,7 @@ def pwl(bits, high, invert=False):
 
 
 def deck(header, netlist, options, bits, supply, name):
-    stop = (len(bits) - 1) * TCLK + 60e-9
+    stop = (len(bits) - 1) * TCLK + SAMPLE
     return f"""* accuracy, {name}
 .include "{header}"
 .include "{netlist}"
@@ -140,7 +143,7 @@ vtrim5    trim5 0 {{vdd}}
 .ic v(cmfb1)=0.37 v(cmfb2)=0.24
 
 .save v(x1_p) v(x1_n)
-.tran {TCLK!r} {stop!r} 60n
+.tran {TCLK!r} {stop!r} {SAMPLE!r}
 .control
 run
 linearize v(x1_p) v(x1_n)

@@ -29,7 +29,7 @@ R3     serious   With 4 uA a branch OTA1 slews for 65 ns of the      Branch curr
                  to 1.9 dB at ss_cold.                               settling in the model                               step) at ss_cold at the worst phase-2 step
 R4     serious   At about 7 us a PSP evaluation a 300-device top     Per-clock cost measured, short lead-in with Cc at   CI wall and CPU time printed by .ci/run; the
                  costs 1 to 2.5 s a clock, past the bench time-out   its steady charge, long bench first, minutes set,   record took 3101 s at tt (simulation cost note,
-                 and the CI budget.                                  the fault on the short stability row, reltol 1e-3   section 4); 1.2 s a clock against 1.0 s asked
+                 and the CI budget.                                  the fault on the short stability row, reltol 1e-3   section 4); at most 0.92 s a clock alone at tt
                                                                      and trtol 60 with the front end
 R5     serious   A 2048-clock record of a loop without NTF zeros     Resonator Cr = 5 fF (g = 2e-3) puts the zeros near  conversion_tt; sndr and peak_sndr (pending with
                  falls below 66 dB about one time in eight.          32 kHz; the minimum over 40 short records is 69 dB  the model)
@@ -61,8 +61,9 @@ C1     serious   Long transients stop with "timestep too small":     Every long 
                  from the failed iterate, and a NaN left there is    last accepted solution back before each retry       through the front end); the conversion,
                  inherited by every smaller retry.                                                                       agreement, highpass and soak benches
 C2     serious   A clock costs 2.2 s, so the record needs 76 min.    reltol 1e-3 and trtol 60 with the front end,        simulation cost note, sections 2 to 4; open:
-                                                                     judged by the tone gain and the soak; the forced-   1.2 s a clock at tt against 1.0 s, and the
-                                                                     decision comparison misses its bound                forced-decision bound (signoff/pending)
+                                                                     judged by the tone gain and the soak; the forced-   at most 0.92 s a clock alone at tt (met);
+                                                                     decision comparison misses its bound                open: the forced-decision bound
+                                                                                                                         (signoff/pending)
 C3     serious   The DAC plates do not return to VCMD at ss_cold     Transmission gates for Cd1 and Cd2, sized for       own rows cd1_residue_refp/refn and
                  (0.82 V left on the plate that was on VREFP).       their plate in the phase at ss_cold                 cd2_residue_refp/refn, every corner
 C4     serious   The trim loses its binary weights at ss_cold (the   Rail switches as transmission gates with their      own rows trim_carry, trim_step, trim_range_low

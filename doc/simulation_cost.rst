@@ -71,8 +71,14 @@ reltol 1e-3, trtol 100   315         60          24
 
 The sign-off settings are gear, reltol 1e-3, trtol 60, abstol and gmin of
 1e-10. Timepoints gather around the four edges of the bench's two phases:
-each 1 ns edge and the ns after it take about ten. Backward Euler and a
-larger vntol change nothing useful; chgtol 1e-13 saves 6%.
+each 1 ns edge and the ns after it take about ten, because ngspice cuts the
+step to a tenth at every corner of a pulse source. Backward Euler and a
+larger vntol change nothing useful; chgtol 1e-13 saves 6%. Clock sources
+with the same 1 ns edges drawn as tanh steps, which set no breakpoints, took
+9 steps and 165 iterations a clock on the 24-clock profile at the sign-off
+settings, and their decisions and integrator outputs departed from those of
+the pulse sources from the first recorded clock on (x1 of 257 mV against
+15 mV); the steps then jump the edges, so such sources are not used.
 
 3. Choice of the settings
 -------------------------
@@ -84,34 +90,52 @@ three ways.
 Forced decisions. ``benches/accuracy.py`` runs the blocks of the modulator
 less the comparator at tt, with the decisions of the ideal loop for the
 same -6 dBFS tone forced from the bench and the second integrator held in
-its reset, and compares x1, sampled once a clock, over 200 clocks. The
-in-band noise that x1 carries in this open loop is the budgeted 50 uV
-through a1/(1 - z^-1), 258 uV over 20 to 50 kHz, so the bound is 26 uV. The
-following table gives the difference from a reference at reltol 1e-5 and
-trtol 7, in band (the one bin of 32 kHz that 200 clocks resolve), as it is
-and after the part that follows x1 or its running sum (a gain or a leak of
-the integrator, which the loop does not see) and a straight line (an offset)
-are removed. Each row is a run of the bench's deck with the options set as
-given, all on one copy of the block netlists taken before the clock
-generator's last resizing; ``make accuracy`` repeats the comparison at the
-sign-off settings on the present blocks.
+its reset, and compares x1 over 200 clocks, sampled once a clock where the
+bench's phase 1 begins to fall (a breakpoint, so every run holds a time
+point there). The in-band noise that x1 carries in this open loop is the
+budgeted 50 uV through a1/(1 - z^-1), 258 uV over 20 to 50 kHz, so the bound
+is 26 uV. The following table gives the difference from a reference at
+reltol 1e-5 and trtol 7, in band (the one bin of 32 kHz that 200 clocks
+resolve), as it is and after the part that follows x1 or its running sum (a
+gain or a leak of the integrator, which the loop does not see) and a
+straight line (an offset) are removed; beside it, the gain of each clock's
+step of x1 against the reference's step, and what is left of the step
+after it. Each row is one run of the bench's deck on the present blocks
+with the options set as given (gear, abstol and gmin of 1e-10 unless named),
+through the front end, up to eight side by side on the machine; the
+iterations are those of the 208 clocks.
 
-=======================  ================  ==========================
-Setting                  In band           Less gain and offset
-=======================  ================  ==========================
-reltol 1e-4, trtol 7     60 uV             5 uV
-reltol 1e-4, trtol 30    210 uV            77 uV
-reltol 1e-3, trtol 7     546 uV            69 uV
-reltol 1e-3, trtol 30    235 uV            118 uV
-reltol 1e-3, trtol 60    1248 uV           227 uV
-=======================  ================  ==========================
+==================================================  =========  ===============  =========  ==========  ==========
+Setting                                             In band    Less gain and    Step gain  Step left   Iterations
+                                                               offset                      (RMS)
+==================================================  =========  ===============  =========  ==========  ==========
+reltol 1e-4, trtol 7                                82 uV      29 uV            0.01 %     10 uV       522492
+reltol 1e-4, trtol 30                               344 uV     67 uV            0.08 %     43 uV       342034
+reltol 3e-4, trtol 60                               637 uV     142 uV           0.31 %     49 uV       182628
+reltol 1e-3, trtol 7                                847 uV     192 uV           0.17 %     58 uV       125436
+reltol 1e-3, trtol 30                               1030 uV    216 uV           0.39 %     48 uV       158900
+reltol 1e-3, trtol 60 (sign-off)                    990 uV     221 uV           0.50 %     85 uV       136908
+sign-off, vntol 1e-7, abstol 1e-12, chgtol 1e-16    2856 uV    312 uV           0.26 %     141 uV      177220
+==================================================  =========  ===============  =========  ==========  ==========
 
-Only reltol 1e-4 with trtol 7, at about 3.4 s a clock, meets the bound.
-Every setting that comes near the cost of a clock misses it, the sign-off
-settings (trtol 60) by the widest margin, so this comparison is not met, and
-the sign-off settings rest on the two comparisons that follow.
-The samples also carry a white part of 50 to 650 uV between neighbouring
-clocks, which does not accumulate and so is not charge.
+No setting meets the bound; reltol 1e-4 with trtol 7 comes nearest (29 uV
+after the gain is removed) at 3.8 times the sign-off iterations, past the
+cost of a clock. At reltol 1e-3 every clock's charge into Ci1 comes out 0.2
+to 0.5% larger than in the reference, an integrator gain that the loop does
+not see (tone gain, below), and 50 to 85 uV is left on each step beside it.
+Tighter absolute tolerances at reltol 1e-3 made the step noisier, not
+better. Against reltol 1e-4 with trtol 7 as the reference, the sign-off
+settings differ by 920 uV in band and 191 uV less gain and offset. Trtol 7
+took fewer iterations than trtol 60 in this bench, but 15287 against 8014
+on the whole modulator's 24-clock profile of section 2, past the cost of a
+clock. This comparison is therefore not met, and the sign-off settings rest
+on the two comparisons that follow. ``make accuracy`` (``signoff sim
+signoff/honsa.toml accuracy --corner tt``, which runs the bench at the
+sign-off settings and at the reference one after the other) read 989 and
+220 uV on 2026-12-21. An earlier run of the same table on a
+copy of the blocks before the clock generator's last resizing, sampled by
+interpolation 11 ns earlier, gave 1248 and 227 uV at the sign-off settings
+and 60 and 5 uV at reltol 1e-4 with trtol 7 (against the same reference).
 
 Tone gain. The agreement bench (two tone periods, the whole modulator) at
 tt gave -0.2230 dB at reltol 1e-4 and trtol 7, -0.2234 dB at reltol 1e-3
@@ -132,13 +156,25 @@ failures, section 14).
 4. Cost of the sign-off run
 ---------------------------
 
-A clock of ``honsa_dsm`` at tt costs 1.2 s at the sign-off settings (the
-profile of section 2, 24 clocks in 29.0 s of analysis, one other run on the
-machine), against 1.0 s asked for; it is listed as unmet in
-``signoff/pending``. The transmission gates and the new comparator and clock
-drivers added 14 devices and about 8% to the time of an iteration: the first
-cut's circuit took 7888 iterations and 20 to 22 s of load time on the same
-profile, the present one 8014 iterations and 22 to 26 s.
+A clock of ``honsa_dsm`` at tt costs at most 0.92 s at the sign-off
+settings, alone on a core of an otherwise idle machine, against 1.0 s asked
+for. The following table gives the runs: the profile of section 2 through
+the front end, run one after another on the committed circuit, with the
+transient analysis time that ngspice's ``rusage`` prints. Every run of a
+length took the same iterations; only the seconds move.
+
+==============  ==========  ===========================  ===============
+Profile         Iterations  Transient analysis, s        Seconds a clock
+==============  ==========  ===========================  ===============
+24 clocks       8014        22.17, 19.75, 19.76, 17.47   0.73 to 0.92
+40 clocks       13409       33.49, 29.69, 31.52          0.74 to 0.84
+==============  ==========  ===========================  ===============
+
+The 1.2 s a clock recorded before came from the same profile with other
+runs on the machine (29.0 s for 24 clocks). The transmission gates and the
+new comparator and clock drivers added 14 devices and about 8% to the time
+of an iteration: the first cut's circuit took 7888 iterations on the same
+profile, the present one 8014.
 
 The conversion bench runs 16 clocks of lead-in and 2048 recorded clocks; at
 tt it took 3101 s of analysis (1.5 s a clock, with up to eight other runs on
