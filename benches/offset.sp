@@ -4,15 +4,18 @@
 * ==============================================================================
 * Decisions come from the bench as an alternating pattern, so the DAC charge
 * cancels over each pair of clocks. With the trim at mid-code, whatever x1
-* gains over 16 clocks is the offset that the search has to cancel, referred
-* to the input through a1 = Cs1/Ci1. The trim step is read over 16 clocks in
+* gains over 8 clocks is the offset that the search has to cancel, referred
+* to the input through a1 = Cs1/Ci1. x1 is read where the bench's phase 1
+* begins to fall, a breakpoint of its source, so that no sample is
+* interpolated between time points. Eight clocks keep the 120 runs inside
+* the sign-off run's CPU time; a 1 mV offset still moves x1 by 1.3 mV. The trim step is read over 16 clocks in
 * the switches bench, at every corner, rather than in each mismatch sample.
 
 .param tclk    = 156.25n
 .param a1      = 0.16
 .param trel    = {4*tclk + 10n}
-.param tfirst  = {12*tclk + 60n}
-.param tlast   = {28*tclk + 60n}
+.param tfirst  = {12*tclk + 71.125n}
+.param tlast   = {20*tclk + 71.125n}
 
 * ------------------------------------------------------------------------------
 * Blocks
@@ -110,5 +113,5 @@ scm1      cm1  cmfb1 hold 0 bench_switch
 .meas tran x1p_last  find v(x1_p) at={tlast}
 .meas tran x1n_last  find v(x1_n) at={tlast}
 .meas tran x1cm_mv   param='500*(x1p_first + x1n_first)'
-.meas tran vos_mv    param='1000*((x1p_last - x1n_last) - (x1p_first - x1n_first))/(16*a1)'
+.meas tran vos_mv    param='1000*((x1p_last - x1n_last) - (x1p_first - x1n_first))/(8*a1)'
 .end

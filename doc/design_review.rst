@@ -73,8 +73,8 @@ C4     serious   The trim loses its binary weights at ss_cold (the   Rail switch
 C5     serious   The offset bench reads start-up, not offset, at     Bias gates held for the operating point, the        offset_untrimmed, every corner; a fallen-back
                  1.08 V: the operating point falls back and leaves   summing nodes held by the bench for four clocks,    operating point fails the run (honsa/runlog.py)
                  OTA1 railed.                                        the second integrator held in reset, window
-                                                                     from clock 12, trim step over 16 clocks in the
-                                                                     switches bench
+                                                                     of 8 clocks from clock 12, trim step over 16
+                                                                     clocks in the switches bench
 C6     serious   VCMI is loaded by the coupling capacitors'          Not mended here; the corners and mismatch work      refgen bench with the precharge load (to come)
                  precharge, relaxing with about 22 us at ss_cold.    sizes the ladder or a buffer and the wait
 C7     moderate  The noise row at ff_hot (62.0 uV) is mostly gate    Not mended here; capacitor scaling is chosen in     noise (pending)

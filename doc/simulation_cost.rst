@@ -180,7 +180,31 @@ The conversion bench runs 16 clocks of lead-in and 2048 recorded clocks; at
 tt it took 3101 s of analysis (1.5 s a clock, with up to eight other runs on
 the eight cores), ran to its end with 12 retried steps repaired and 2 NaN
 events, and read 74.6 dB and 69.7 uW. The agreement bench runs 24 and 315
-clocks at four corners, the high-pass bench 160 clocks at four corners (about
-265 s each), the offset bench 28 clocks in each of 120 mismatch runs (about
-27 s each) and the switches bench, at reltol 1e-4, 58 clocks after a static
-prelude at four corners.
+clocks at four corners, the high-pass bench 160 clocks at four corners, the
+offset bench 20 clocks in each of 120 mismatch runs and the switches bench,
+at reltol 1e-4, 58 clocks after a static prelude at four corners.
+
+``.ci/run`` on a clean clone of the commit before the offset window was cut
+(2026-12-21) ended green in 2405 s, the sign-off run taking 2336 s, but used
+156.5 CPU-minutes against the 150 allowed. The following table gives where
+the time went, from the front end's summaries and ngspice's logs in that
+run's folders.
+
+==========================  =====  ============
+Bench                       Runs   CPU, s
+==========================  =====  ============
+conversion                  1      2297
+agreement                   4      1624
+highpass                    4      798
+soak                        4      299
+offset (28 clocks)          120    3721
+switches                    4      483
+the rest and the tests             about 170
+==========================  =====  ============
+
+The offset bench was therefore cut from a 16-clock window (clocks 12 to 28)
+to an 8-clock one (clocks 12 to 20), read at a time point rather than
+between two: ``signoff sim signoff/honsa.toml offset -j 8`` then took
+42.9 CPU-minutes for the 120 runs on the otherwise idle machine, and
+offset_untrimmed read 2.41 mV at ff_hot (2.20 mV with the 16-clock window).
+``.ci/run`` prints the wall time and the CPU-minutes of every run.
