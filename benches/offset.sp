@@ -83,9 +83,14 @@ vib2      ibias2 0 0.6                                           $ OTA2's bias d
 * Defined start
 * ------------------------------------------------------------------------------
 * At 1.08 V neither gmin nor source stepping finds the operating point of the
-* bias cell together with the OTAs, and ngspice falls back to a transient one
-* that leaves OTA1 railed. The bias gates are therefore held for the operating
-* point alone, at a typical level, and released to find their own.
+* bias cell together with the OTAs from ngspice's own start, and it falls back
+* to a transient one that leaves OTA1 railed. The bias cell's nodes, OTA1's
+* bias nodes and cmfb1 get nodesets between the levels of the corners, from
+* which Newton finds it at every corner and sample (with nodesets on the
+* bias gates alone, 4 of 30 samples at ss_cold still fell back). Held there by
+* .ic instead, the bias settled for some 20 clocks after the start, and x1's
+* common mode with it (0.70 V at clock 8 at ss_cold), which moved the offset
+* read in the window by up to 0.6 mV.
 *
 * For the first clocks the bench holds the summing nodes at 0.3 V, shorts the
 * outputs together and closes the cmfb loop with a continuous source of the
@@ -93,7 +98,8 @@ vib2      ibias2 0 0.6                                           $ OTA2's bias d
 * used, because it ties the summing nodes to VCMI, which the cal switches load
 * with the coupling capacitors: the start-up charge would then drift VCMI
 * with a time constant of tens of microseconds through the window.
-.ic v(xbias.ngate)=0.27 v(xbias.pgate)={vdd - 0.51} v(cmfb1)=0.355
+.nodeset v(xbias.ngate)=0.3 v(xbias.pgate)={vdd - 0.53} v(xbias.ncas)=0.66 v(cmfb1)=0.38
+.nodeset v(ibias1)=0.5 v(vbn1)=0.39 v(xota1.vcn)=0.6 v(xota1.vcp)={vdd - 0.69} v(xota1.tail)={vdd - 0.42}
 .ic v(x1_p)=0.55 v(x1_n)=0.55 v(vg_p)=0.3 v(vg_n)=0.3
 .nodeset v(vcmi)=0.3 v(vcmd)=0.5 v(vtp)=0.532 v(vtn)=0.468 v(vcmo)=0.5525
 .nodeset v(xin_p)=0.3 v(xin_n)=0.3
@@ -107,6 +113,10 @@ bcm1      cm1  0 v = v(vbn1) + 0.5*(v(x1_p) + v(x1_n)) - v(vcmo)
 scm1      cm1  cmfb1 hold 0 bench_switch
 .model bench_switch sw vt={vdd/2} vh=0.05 ron=1k roff=1e14
 
+* From these nodesets plain Newton needs more than ngspice's 100 iterations
+* at ss_cold; with the limit at 100, gmin and source stepping then failed in
+* 3 of 30 samples, and at 500 none fell back.
+.option itl1=500
 .tran 20n {tlast + 10n}
 .meas tran x1p_first find v(x1_p) at={tfirst}
 .meas tran x1n_first find v(x1_n) at={tfirst}

@@ -70,7 +70,7 @@ C4     serious   The trim loses its binary weights at ss_cold (the   Rail switch
                  major carry goes the wrong way).                    PMOS in a VCMD well, bit switches scaled to the     and trim_range_high, every corner
                                                                      bit; ladder taps 4% wider against the sag of
                                                                      VTP - VTN under the trim load
-C5     serious   The offset bench reads start-up, not offset, at     Bias gates held for the operating point, the        offset_untrimmed, every corner; a fallen-back
+C5     serious   The offset bench reads start-up, not offset, at     Nodesets on the bias nodes with itl1 = 500, the     offset_untrimmed, every corner; a fallen-back
                  1.08 V: the operating point falls back and leaves   summing nodes held by the bench for four clocks,    operating point fails the run (honsa/runlog.py)
                  OTA1 railed.                                        the second integrator held in reset, window
                                                                      of 8 clocks from clock 12, trim step over 16

@@ -193,3 +193,19 @@ about 4% at the high resistance of the wcs corner; larger tap capacitors do
 not help, because the sag is the mean current. The ladder segments between
 VTN, VCMD and VTP were made 4% longer, at the expense of the segments beyond
 them, so that VCMI and VCMO stay where they were.
+
+17. Offset window read the bias settling
+----------------------------------------
+
+The offset bench held the bias gates at typical levels with .ic for the
+operating point. After the start the bias cell and OTA1's bias node, with
+its large PMOS gates, settled for some 20 clocks at ss_cold, and x1's common
+mode with them: 0.53 V at the start, 0.70 V at clock 8, 0.55 V at clock 20.
+Read over clocks 12 to 20, the 30 samples at ss_cold had a mean 0.57 mV
+below the one read over clocks 20 to 28, and 0.33 mV above it at ff_hot.
+The bias nodes, OTA1's bias nodes and cmfb1 now get nodesets, with
+``itl1`` at 500, so that Newton finds the true operating point at every
+corner (at ngspice's limit of 100, gmin and source stepping failed in 3 of
+30 samples at ss_cold). x1's common mode then sits at 521 to 546 mV when the
+window opens at every corner, and on seven samples read over both windows
+the two readings agreed within 0.21 mV.

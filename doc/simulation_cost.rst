@@ -207,4 +207,6 @@ to an 8-clock one (clocks 12 to 20), read at a time point rather than
 between two: ``signoff sim signoff/honsa.toml offset -j 8`` then took
 42.9 CPU-minutes for the 120 runs on the otherwise idle machine, and
 offset_untrimmed read 2.41 mV at ff_hot (2.20 mV with the 16-clock window).
+With the bench's start of design failures, section 17, the same command
+read 2.25 mV at ss_hot, with no operating point fallen back.
 ``.ci/run`` prints the wall time and the CPU-minutes of every run.

@@ -46,7 +46,7 @@ marked open are not met and stand in `signoff/pending` with their reason.
 | conversion, tone gain | -1 to 1 dB | -0.31 dB (ss_cold; -0.22 tt, -0.26 ss_hot, -0.23 ff_hot) | agreement | met |
 | highpass, decay constant | at least 16 us | 19.37 us (ff_hot; 19.40 tt, 19.44 ss_cold, 19.43 ss_hot) | highpass | met |
 | noise, input-referred | at most 60 uV | 62.0 uV (ff_hot; 51.2 tt, 47.6 ss_cold, 54.7 ss_hot) | noise | open |
-| offset_untrimmed, 3 sigma about the mean | within 18 mV | 2.41 mV (ff_hot, 30 samples, 8-clock window; 3 sigma 1.46 to 1.70 mV) | offset | met |
+| offset_untrimmed, 3 sigma about the mean | within 18 mV | 2.25 mV (ss_hot, 30 samples, 8-clock window; 3 sigma 1.46 to 1.87 mV) | offset | met |
 | ota1_phase_margin | at least 60 deg | 69.4 deg (ss_cold) | stability | met |
 | ota1_cm_phase_margin | at least 45 deg | 91.8 deg (ss_cold) | stability | met |
 | ota2_phase_margin | at least 60 deg | 74.0 deg (ss_cold) | stability | met |
