@@ -5,11 +5,11 @@
 * Decisions come from the bench as an alternating pattern, so the DAC charge
 * cancels over each pair of clocks. With the trim at mid-code, whatever x1
 * gains over 8 clocks is the offset that the search has to cancel, referred
-* to the input through a1 = Cs1/Ci1. x1 is read where the bench's phase 1
-* begins to fall, a breakpoint of its source, so that no sample is
-* interpolated between time points. Eight clocks keep the 120 runs inside
-* the sign-off run's CPU time; a 1 mV offset still moves x1 by 1.3 mV. The trim step is read over 16 clocks in
-* the switches bench, at every corner, rather than in each mismatch sample.
+* to the input through a1 = Cs1/Ci1; over 8 clocks a 1 mV offset moves x1
+* by 1.3 mV. x1 is read where the bench's phase 1 begins to fall, a
+* breakpoint of its source, so that no sample is interpolated between time
+* points. The trim step is read over 16 clocks in the switches bench, at
+* every corner, rather than in each mismatch sample.
 
 .param tclk    = 156.25n
 .param a1      = 0.16
