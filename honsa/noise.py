@@ -25,8 +25,8 @@ CLOCK_HZ = 6.4e6
 BAND = (20e3, 50e3)
 
 # Switched capacitors of the first integrator, per side
-CS1 = 0.4e-12
-SWITCHED = {"Cs1": 0.4e-12, "Cd1": 0.4e-12, "Cr": 5e-15, "trim": 63 * 2.13e-15}
+CS1 = 0.5e-12
+SWITCHED = {"Cs1": 0.5e-12, "Cd1": 0.5e-12, "Cr": 6.25e-15, "trim": 63 * 2.66e-15}
 
 
 def band_power(frequency, density, band=BAND):

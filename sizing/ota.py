@@ -43,10 +43,10 @@ MARGIN_P = 0.04
 DIODE_L = {"nmos": 12.0, "pmos": 8.0}
 
 # Summing-node capacitance of OTA1 in phase 2, without the input pair
-C_FEEDBACK = 2.5e-12
-C_SUMMING  = 0.4e-12 + 0.4e-12 + 0.13e-12 + 5e-15
-C_SAMPLE   = 0.4e-12
-Q_SLEW     = 0.26e-12
+C_FEEDBACK = 3.125e-12
+C_SUMMING  = 0.5e-12 + 0.5e-12 + 0.168e-12 + 6.25e-15
+C_SAMPLE   = 0.5e-12
+Q_SLEW     = 0.325e-12
 SS_COLD_BIAS = (0.65, 0.75, 0.8)
 
 # ------------------------------------------------------------------------------

@@ -12,8 +12,8 @@
 * ------------------------------------------------------------------------------
 * Coupling network
 * ------------------------------------------------------------------------------
-xcc_p     xin_p lna_p cap_cmim w=182.5u l=182.5u                 $ 50 pF, fs*Cs1/(2pi*Cc) = 8.1 kHz
-xcc_n     xin_n lna_n cap_cmim w=182.5u l=182.5u                 $ 50 pF
+xcc_p     xin_p lna_p cap_cmim w=204.05u l=204.05u               $ 62.5 pF, fs*Cs1/(2pi*Cc) = 8.1 kHz
+xcc_n     xin_n lna_n cap_cmim w=204.05u l=204.05u               $ 62.5 pF
 
 * Back-to-back diode-connected PMOS, each in its own well; far above
 * 1/(fs*Cs1) = 390 kOhm for any swing up to full scale.
@@ -23,7 +23,7 @@ xmpr1_n   xin_n xin_n prm_n prm_n sg13_lv_pmos w=0.3u l=5u as=0.1p ad=0.1p ps=1.
 xmpr2_n   vcmi  vcmi  prm_n prm_n sg13_lv_pmos w=0.3u l=5u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ as the p side
 
 * Calibration short, which also precharges Cc
-xmcal_p   xin_p cal vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ 1 kOhm on 50 pF, 50 ns
+xmcal_p   xin_p cal vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ 1 kOhm on 62.5 pF, 63 ns
 xmcal_n   xin_n cal vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
 
 cw_xin_p  xin_p vss 20f                                          $ wire estimate
@@ -33,12 +33,12 @@ cw_xin_n  xin_n vss 20f                                          $ wire estimate
 * Sampling capacitor Cs1
 * ------------------------------------------------------------------------------
 * Own top-plate switches on p1c/p2c, so that calibration holds it idle.
-xcs1_p    cst_p csb_p cap_cmim w=16.28u l=16.28u                 $ 0.4 pF, kT/C and a1 = 0.16
-xcs1_n    cst_n csb_n cap_cmim w=16.28u l=16.28u                 $ 0.4 pF
-xms1i_p   csb_p p1d  xin_p vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ 22 kOhm at 0.5 V, ss_cold: 0.4 pF tracks the -6 dBFS peak
-xms1ip_p  csb_p p1db xin_p vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ PMOS half for xin above 0.55 V, where the NMOS fades
-xms1i_n   csb_n p1d  xin_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as the p side
-xms1ip_n  csb_n p1db xin_n vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as the p side
+xcs1_p    cst_p csb_p cap_cmim w=18.21u l=18.21u                 $ 0.5 pF, kT/C and OTA1 noise, a1 = 0.16
+xcs1_n    cst_n csb_n cap_cmim w=18.21u l=18.21u                 $ 0.5 pF
+xms1i_p   csb_p p1d  xin_p vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u   $ 18 kOhm at 0.5 V, ss_cold: 0.5 pF tracks the -6 dBFS peak
+xms1ip_p  csb_p p1db xin_p vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u   $ PMOS half for xin above 0.55 V, where the NMOS fades
+xms1i_n   csb_n p1d  xin_n vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u   $ as the p side
+xms1ip_n  csb_n p1db xin_n vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u   $ as the p side
 xms1c_p   csb_p p2d  vcmi  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ sets the high-pass, keep Ron small
 xms1c_n   csb_n p2d  vcmi  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
 xms1r_p   cst_p p1c  vcmi  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ top plate, opens first
@@ -54,20 +54,20 @@ xmdtr_n   dtop_n p1 vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68
 xmdtg_p   dtop_p p2 vg_p vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ gate leakage lands on vg
 xmdtg_n   dtop_n p2 vg_n vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
 
-xcd1_p    dtop_p dbot_p cap_cmim w=16.28u l=16.28u               $ 0.4 pF, full scale 0.8 V with Cd1 = Cs1
-xcd1_n    dtop_n dbot_n cap_cmim w=16.28u l=16.28u               $ 0.4 pF
+xcd1_p    dtop_p dbot_p cap_cmim w=18.21u l=18.21u               $ 0.5 pF, full scale 0.8 V with Cd1 = Cs1
+xcd1_n    dtop_n dbot_n cap_cmim w=18.21u l=18.21u               $ 0.5 pF
 * The return to VCMD is a transmission gate. From VREFP the PMOS carries the
 * plate down to about 0.6 V; the NMOS, with 0.58 V of gate drive at ss_cold,
 * finishes the last 0.1% near VCMD from either side.
-xmdm_p    dbot_p p1d  vcmd  vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ 15 kOhm at 0.5 V, ss_cold: 0.4 pF to 0.1% in the phase
-xmdmp_p   dbot_p p1db vcmd  vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ pulls the plate down from VREFP
-xmdm_n    dbot_n p1d  vcmd  vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ as the p side
-xmdmp_n   dbot_n p1db vcmd  vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
+xmdm_p    dbot_p p1d  vcmd  vss sg13_lv_nmos w=3.75u l=0.13u as=1.28p ad=1.28p ps=8.18u pd=8.18u $ 12 kOhm at 0.5 V, ss_cold: 0.5 pF to 0.1% in the phase
+xmdmp_p   dbot_p p1db vcmd  vdd sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18u pd=3.18u $ pulls the plate down from VREFP
+xmdm_n    dbot_n p1d  vcmd  vss sg13_lv_nmos w=3.75u l=0.13u as=1.28p ad=1.28p ps=8.18u pd=8.18u $ as the p side
+xmdmp_n   dbot_n p1db vcmd  vdd sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18u pd=3.18u $ as the p side
 * Bit 1 takes the p side to VREFP and the n side to VREFN, so x1 moves against the input.
-xmdp_p    dbot_p dpb1 vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ PMOS, NMOS cannot pass 0.9 V
-xmdp_n    dbot_n dpb0 vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
-xmdn_p    dbot_p dn0  vrefn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ full gate drive at 0.1 V
-xmdn_n    dbot_n dn1  vrefn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
+xmdp_p    dbot_p dpb1 vrefp vdd sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18u pd=3.18u $ PMOS, NMOS cannot pass 0.9 V
+xmdp_n    dbot_n dpb0 vrefp vdd sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18u pd=3.18u $ as the p side
+xmdn_p    dbot_p dn0  vrefn vss sg13_lv_nmos w=0.63u l=0.13u as=0.21p ad=0.21p ps=1.94u pd=1.94u $ full gate drive at 0.1 V
+xmdn_n    dbot_n dn1  vrefn vss sg13_lv_nmos w=0.63u l=0.13u as=0.21p ad=0.21p ps=1.94u pd=1.94u $ as the p side
 
 * Trim: each bit's capacitor hangs statically on one of two bottom-plate
 * rails a side. Rail one returns from VCMD to VTN in phase 2 and rail zero to
@@ -80,32 +80,32 @@ xmdn_n    dbot_n dn1  vrefn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps
 * biased by more than 32 mV, and without the body effect the PMOS conducts
 * about as well as the NMOS there (a PMOS in a VDD well is 1 MOhm/um at 0.5 V,
 * ss_cold).
-xmt1r_p   rail1_p p1d  vcmd vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ up to 134 fF a rail
-xmt1rp_p  rail1_p p1db vcmd vcmd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 134 fF to 0.1% of 32 mV at ss_cold
-xmt1l_p   rail1_p p2d  vtn  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ rail one to VTN in phase 2
-xmt1lp_p  rail1_p p2db vtn  vcmd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as xmt1rp_p
-xmt0r_p   rail0_p p1d  vcmd vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as rail one
-xmt0rp_p  rail0_p p1db vcmd vcmd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as xmt1rp_p
-xmt0l_p   rail0_p p2d  vtp  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ rail zero to VTP in phase 2
-xmt0lp_p  rail0_p p2db vtp  vcmd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ NMOS alone is 100 kOhm/um at VTP, ss_cold
-xmt1r_n   rail1_n p1d  vcmd vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
-xmt1rp_n  rail1_n p1db vcmd vcmd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as the p side
-xmt1l_n   rail1_n p2d  vtp  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
-xmt1lp_n  rail1_n p2db vtp  vcmd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as the p side
-xmt0r_n   rail0_n p1d  vcmd vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
-xmt0rp_n  rail0_n p1db vcmd vcmd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as the p side
-xmt0l_n   rail0_n p2d  vtn  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
-xmt0lp_n  rail0_n p2db vtn  vcmd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as the p side
+xmt1r_p   rail1_p p1d  vcmd vss  sg13_lv_nmos w=0.63u l=0.13u as=0.21p ad=0.21p ps=1.94u pd=1.94u   $ up to 168 fF a rail
+xmt1rp_p  rail1_p p1db vcmd vcmd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u   $ 168 fF to 0.1% of 32 mV at ss_cold
+xmt1l_p   rail1_p p2d  vtn  vss  sg13_lv_nmos w=0.63u l=0.13u as=0.21p ad=0.21p ps=1.94u pd=1.94u   $ rail one to VTN in phase 2
+xmt1lp_p  rail1_p p2db vtn  vcmd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u   $ as xmt1rp_p
+xmt0r_p   rail0_p p1d  vcmd vss  sg13_lv_nmos w=0.63u l=0.13u as=0.21p ad=0.21p ps=1.94u pd=1.94u   $ as rail one
+xmt0rp_p  rail0_p p1db vcmd vcmd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u   $ as xmt1rp_p
+xmt0l_p   rail0_p p2d  vtp  vss  sg13_lv_nmos w=0.63u l=0.13u as=0.21p ad=0.21p ps=1.94u pd=1.94u   $ rail zero to VTP in phase 2
+xmt0lp_p  rail0_p p2db vtp  vcmd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u   $ NMOS alone is 100 kOhm/um at VTP, ss_cold
+xmt1r_n   rail1_n p1d  vcmd vss  sg13_lv_nmos w=0.63u l=0.13u as=0.21p ad=0.21p ps=1.94u pd=1.94u   $ as the p side
+xmt1rp_n  rail1_n p1db vcmd vcmd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u   $ as the p side
+xmt1l_n   rail1_n p2d  vtp  vss  sg13_lv_nmos w=0.63u l=0.13u as=0.21p ad=0.21p ps=1.94u pd=1.94u   $ as the p side
+xmt1lp_n  rail1_n p2db vtp  vcmd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u   $ as the p side
+xmt0r_n   rail0_n p1d  vcmd vss  sg13_lv_nmos w=0.63u l=0.13u as=0.21p ad=0.21p ps=1.94u pd=1.94u   $ as the p side
+xmt0rp_n  rail0_n p1db vcmd vcmd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u   $ as the p side
+xmt0l_n   rail0_n p2d  vtn  vss  sg13_lv_nmos w=0.63u l=0.13u as=0.21p ad=0.21p ps=1.94u pd=1.94u   $ as the p side
+xmt0lp_n  rail0_n p2db vtn  vcmd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u   $ as the p side
 
-* Each bit's switches scale with its capacitor from 3 um at 68 fF, so every
-* bit has the same 2 ns (ss_cold) in series with its rail, down to the
+* Each bit's switches scale with its capacitor from 3 um at 85 fF, so every
+* bit has the same 2.5 ns (ss_cold) in series with its rail, down to the
 * 0.15 um minimum.
-xtrim0    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim0 vdd vss trim_bit lcap=1.139u wsw=0.15u   $ 2.13 fF, smallest MIM
-xtrim1    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim1 vdd vss trim_bit lcap=2.329u wsw=0.19u   $ 4.26 fF
-xtrim2    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim2 vdd vss trim_bit lcap=4.709u wsw=0.38u   $ 8.52 fF
-xtrim3    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim3 vdd vss trim_bit lcap=9.469u wsw=0.75u   $ 17.0 fF
-xtrim4    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim4 vdd vss trim_bit lcap=18.99u wsw=1.5u    $ 34.1 fF
-xtrim5    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim5 vdd vss trim_bit lcap=38.03u wsw=3u      $ 68.2 fF
+xtrim0    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim0 vdd vss trim_bit lcap=1.436u wsw=0.15u   $ 2.66 fF
+xtrim1    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim1 vdd vss trim_bit lcap=2.924u wsw=0.19u   $ 5.33 fF
+xtrim2    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim2 vdd vss trim_bit lcap=5.899u wsw=0.38u   $ 10.7 fF
+xtrim3    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim3 vdd vss trim_bit lcap=11.85u wsw=0.75u   $ 21.3 fF
+xtrim4    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim4 vdd vss trim_bit lcap=23.75u wsw=1.5u    $ 42.6 fF
+xtrim5    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim5 vdd vss trim_bit lcap=47.55u wsw=3u      $ 85.2 fF
 
 * ------------------------------------------------------------------------------
 * Resonator capacitor Cr
@@ -113,8 +113,8 @@ xtrim5    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim5 vdd vss trim_bit l
 * Cross-coupled: the capacitor that lands on vg_p samples x2_n, giving -g*x2.
 * Its left plates are shorted together in phase 2, so only the difference
 * of x2 moves charge.
-xcr_p     crt_p crb_p cap_cmim w=1.773u l=1.773u                 $ 5 fF, g = Cr/Ci1 = 2e-3
-xcr_n     crt_n crb_n cap_cmim w=1.773u l=1.773u                 $ 5 fF
+xcr_p     crt_p crb_p cap_cmim w=1.988u l=1.988u                 $ 6.25 fF, g = Cr/Ci1 = 2e-3
+xcr_n     crt_n crb_n cap_cmim w=1.988u l=1.988u                 $ 6.25 fF
 xmcrs_p   crb_p p1d  x2_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u     $ transmission gate, x2 reaches 0.75 V
 xmcrsp_p  crb_p p1db x2_n vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ PMOS half, x2 up to 0.75 V
 xmcrs_n   crb_n p1d  x2_p vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ as the p side
@@ -123,14 +123,14 @@ xmcrq     crb_p p2d  crb_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.
 xmcrqp    crb_p p2db crb_n vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ PMOS half of the short
 xmcrr_p   crt_p p1c  vcmi vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u      $ idle with Cs1 during calibration
 xmcrr_n   crt_n p1c  vcmi vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ as the p side
-xmcrg_p   crt_p p2c  vg_p vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u  $ minimum, 5 fF
+xmcrg_p   crt_p p2c  vg_p vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u  $ minimum, 6 fF
 xmcrg_n   crt_n p2c  vg_n vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u   $ as the p side
 
 * ------------------------------------------------------------------------------
 * Integrating capacitor and reset
 * ------------------------------------------------------------------------------
-xci1_p    vg_p x1_p cap_cmim w=40.77u l=40.77u                   $ 2.5 pF, a1 = Cs1/Ci1 = 0.16
-xci1_n    vg_n x1_n cap_cmim w=40.77u l=40.77u                   $ 2.5 pF
+xci1_p    vg_p x1_p cap_cmim w=45.59u l=45.59u                   $ 3.125 pF, a1 = Cs1/Ci1 = 0.16
+xci1_n    vg_n x1_n cap_cmim w=45.59u l=45.59u                   $ 3.125 pF
 xmrg_p    vg_p rst vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ reset holds the OTA inputs at VCMI
 xmrg_n    vg_n rst vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
 xmrx      x1_p rst x1_n vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ and clears the output difference
@@ -144,7 +144,7 @@ cw_x1_n   x1_n vss 15f                                           $ wire estimate
 * ------------------------------------------------------------------------------
 * One trim bit, both sides
 * ------------------------------------------------------------------------------
-.subckt trim_bit top_p top_n rail1_p rail0_p rail1_n rail0_n bit vdd vss lcap=1.139u wsw=0.15u
+.subckt trim_bit top_p top_n rail1_p rail0_p rail1_n rail0_n bit vdd vss lcap=1.436u wsw=0.15u
 xc_p      top_p bot_p cap_cmim w=1.14u l={lcap}   $ length from lcap, binary weight
 xc_n      top_n bot_n cap_cmim w=1.14u l={lcap}   $ as the p side
 xmi       bitb bit vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u       $ static inverter, minimum

@@ -32,8 +32,8 @@ def test_falling_frequencies_fail():
         noise.band_power(FREQUENCY[::-1], np.full(200, 1e-8))
 
 
-def test_ktc_at_70_c_is_32_uv():
-    assert math.sqrt(noise.ktc_power(70)) * 1e6 == pytest.approx(32.3, abs=0.3)
+def test_ktc_at_70_c_is_29_uv():
+    assert math.sqrt(noise.ktc_power(70)) * 1e6 == pytest.approx(28.9, abs=0.3)
 
 
 def test_ktc_grows_with_temperature_both_ways():
@@ -43,8 +43,8 @@ def test_ktc_grows_with_temperature_both_ways():
 
 
 def test_ktc_doubles_when_sampling_cap_halves_alone():
-    half = dict(noise.SWITCHED, Cs1=0.2e-12)
+    half = dict(noise.SWITCHED, Cs1=0.25e-12)
     base = noise.ktc_power(27)
-    # Total switched C drops by 0.2 pF while Cs1 squared drops by four.
+    # Total switched C drops by 0.25 pF while Cs1 squared drops by four.
     expected = base * (sum(half.values()) / sum(noise.SWITCHED.values())) * 4
-    assert noise.ktc_power(27, half, 0.2e-12) == pytest.approx(expected, rel=1e-9)
+    assert noise.ktc_power(27, half, 0.25e-12) == pytest.approx(expected, rel=1e-9)
