@@ -5,7 +5,9 @@
 * Every switch is held in phase 2 with the bit at one, so Cd1 of the p side
 * sits on VREFP. Cd1 equals Cs1, so the gain from VREFP to x1 is the held-phase
 * signal gain Cs1/Ci1, and .noise refers the output to the input through it.
-* The post script adds the kT/C of the sampled capacitors.
+* The post script refers the result through the coupling network's
+* high-pass as well, and adds the kT/C of the sampled capacitors. The noise2
+* summary holds each device's share over the band.
 
 * ------------------------------------------------------------------------------
 * Blocks
@@ -41,26 +43,52 @@ rsn       lna lna_n 1k
 * ------------------------------------------------------------------------------
 * Operating point of nodes that only capacitors reach
 * ------------------------------------------------------------------------------
-* 1 TH inductors are open across the band and give each summing node and
-* cmfb node its DC level, the latter from a common-mode loop closed at DC.
-* Its gain is one: with ten, gmin and source stepping fail at ss_cold.
-lg1p      vg_p  vcmi 1t
-lg1n      vg_n  vcmi 1t
-lg2p      vg2_p vcmi 1t
-lg2n      vg2_n vcmi 1t
+* 1 TH inductors are open across the band and close both OTAs at DC. Each
+* summing node returns to VCMI plus half the output difference, a unity
+* differential loop, and each cmfb node to a common-mode loop of gain one
+* (with ten, gmin and source stepping fail at ss_cold). Without the
+* differential loop the output difference is the offset times the open-loop
+* gain, which leaves Newton no well-defined point.
+bdc1p     dc1p  0 v = v(vcmi) + 0.5*(v(x1_p) - v(x1_n))
+bdc1n     dc1n  0 v = v(vcmi) - 0.5*(v(x1_p) - v(x1_n))
+lg1p      vg_p  dc1p 1t
+lg1n      vg_n  dc1n 1t
+bdc2p     dc2p  0 v = v(vcmi) + 0.5*(v(x2_p) - v(x2_n))
+bdc2n     dc2n  0 v = v(vcmi) - 0.5*(v(x2_p) - v(x2_n))
+lg2p      vg2_p dc2p 1t
+lg2n      vg2_n dc2n 1t
 bfix1     fix1  0 v = v(vbn1) + (0.5*(v(x1_p) + v(x1_n)) - v(vcmo))
 lfix1     fix1  cmfb1 1t
 bfix2     fix2  0 v = v(vbn2) + (0.5*(v(x2_p) + v(x2_n)) - v(vcmo))
 lfix2     fix2  cmfb2 1t
-.nodeset v(x1_p)=0.55 v(x1_n)=0.55 v(x2_p)=0.55 v(x2_n)=0.55 v(cmfb1)=0.37 v(cmfb2)=0.24
+
+* From ngspice's own start Newton fails at ss_cold, and so do both kinds of
+* gmin stepping, which leaves source stepping. Every bias, fold and cascode
+* node gets a nodeset halfway between its tt and ss_cold levels, with the
+* nodes that hang from the supply set against vdd. Newton then converges
+* directly at every corner.
+.nodeset v(xbias.ngate)=0.3   v(xbias.drain2)=0.34  v(xbias.source)=0.05 v(xbias.ncas)=0.61
+.nodeset v(xbias.pgate)={vdd - 0.52} v(xbias.kick)=0  v(xbias.drain9)=0.29 v(xbias.drain10)=0.3
+.nodeset v(ibias1)={vdd - 0.58} v(ibias2)={vdd - 0.46} v(vbn1)=0.38 v(vbn2)=0.26
+.nodeset v(xota1.foldp)=0.26 v(xota1.foldn)=0.26 v(xota1.srcp)=0.07 v(xota1.srcn)=0.07
+.nodeset v(xota1.topp)={vdd - 0.2} v(xota1.topn)={vdd - 0.2} v(xota1.vcp)={vdd - 0.69}
+.nodeset v(xota1.vcn)=0.62  v(xota1.tail)=0.63  v(xota1.nrep)=0.08
+.nodeset v(xota2.foldp)=0.14 v(xota2.foldn)=0.14 v(xota2.srcp)=0.02 v(xota2.srcn)=0.02
+.nodeset v(xota2.topp)={vdd - 0.12} v(xota2.topn)={vdd - 0.12} v(xota2.vcp)={vdd - 0.54}
+.nodeset v(xota2.vcn)=0.42  v(xota2.tail)=0.59  v(xota2.nrep)=0.02
+.nodeset v(cmfb1)=0.37 v(cmfb2)=0.25 v(xcmfb1.bot)=0.37 v(xcmfb2.bot)=0.25
+.nodeset v(x1_p)=0.53 v(x1_n)=0.53 v(x2_p)=0.54 v(x2_n)=0.54
+.nodeset v(vg_p)=0.3  v(vg_n)=0.3  v(vg2_p)=0.3 v(vg2_n)=0.3 v(xin_p)=0.3 v(xin_n)=0.3
+.nodeset v(vcmi)=0.3  v(vcmd)=0.5  v(vtp)=0.533 v(vtn)=0.467 v(vcmo)=0.55
+
 * The bottom plates of Cr and Cs2 float in phase 2, shorted to each other.
-* The default abstol is kept for this operating point; the transient
-* setting of 100 pA did not make ss_cold converge either.
 .option rshunt=1e12 abstol=1e-12
 
 .control
-noise v(x1_p,x1_n) vrp lin 61 20k 50k
+noise v(x1_p,x1_n) vrp lin 61 20k 50k 1
 setplot noise1
 wrdata inoise.txt inoise_spectrum
+setplot noise2
+print all > noise_summary.txt
 .endc
 .end
