@@ -1,7 +1,32 @@
 * refgen.sp  Reference ladder bench
 * ==============================================================================
-* refgen.sp                 Ladder taps, settling and switched-load ripple
+* refgen.sp                 Ladder taps, precharge wait and switched-load ripple
 * ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Timing
+* ------------------------------------------------------------------------------
+* The first run takes the static taps with xin at rest on VCMI. The second
+* starts xin at VDD, raises cal at tcal and starts the clock with it. The wait
+* is read against the level at the end of the tail, still in calibration. cal
+* falls at trel and the run ends with 64 clocks of conversion, where the
+* ripple is read.
+*
+* The static taps need a run of their own because at ff_hot the cal switch,
+* off with 1 V across it, leaks enough from xin at VDD to lift VCMI by 3 mV.
+.param tclk        = 156.25n
+.param tcal        = 40u
+.param wait_clocks = 1024
+.param tail_clocks = 256
+.param trel        = {tcal + (wait_clocks + tail_clocks)*tclk}
+.param tend        = {trel + 64*tclk}
+.param xin_start   = 0.3
+.csparam tclk       = {tclk}
+.csparam tcal       = {tcal}
+.csparam wait_count = {wait_clocks}
+.csparam trel       = {trel}
+.csparam tend       = {tend}
+.csparam vdd_level  = {vdd}
 
 * ------------------------------------------------------------------------------
 * References
@@ -16,13 +41,45 @@ vdd   vdd  0 {vdd}
 xdut vrefp vrefn vcmi vcmd vcmo vtp vtn 0 refgen
 
 * ------------------------------------------------------------------------------
+* Coupling capacitors in calibration
+* ------------------------------------------------------------------------------
+* Cc, the cal switches and the pseudo-resistors as in integ1_core, which
+* cannot be placed here without its OTA. The LNA holds its side at 0.6 V
+* through 1 kOhm. In the second run both xin nodes start at VDD, the worst
+* start a power-up allows, because the precharge moves the most charge from there and the cal
+* switch passes it slowly once VCMI, its source, has risen. The
+* pseudo-resistors take less than 1 mV off xin before cal rises.
+*
+* The kit's MIM model hides its capacitor behind an inner node, so the
+* starting charge of Cc is given by its own ic. An .ic on xin alone is lost
+* in the first step.
+vlna    lna   0 0.6
+rlna_p  lna   lna_p 1k
+rlna_n  lna   lna_n 1k
+vcal    cal   0 pwl(0 0 {tcal} 0 {tcal + 1n} {vdd} {trel} {vdd} {trel + 1n} 0)
+
+xcc_p   xin_p lna_p cap_cmim w=204.05u l=204.05u ic={xin_start - 0.6}
+xcc_n   xin_n lna_n cap_cmim w=204.05u l=204.05u ic={xin_start - 0.6}
+xmpr1_p xin_p xin_p prm_p prm_p sg13_lv_pmos w=0.3u l=5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmpr2_p vcmi  vcmi  prm_p prm_p sg13_lv_pmos w=0.3u l=5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmpr1_n xin_n xin_n prm_n prm_n sg13_lv_pmos w=0.3u l=5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmpr2_n vcmi  vcmi  prm_n prm_n sg13_lv_pmos w=0.3u l=5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmcal_p xin_p cal   vcmi  0     sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcal_n xin_n cal   vcmi  0     sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+cw_xinp xin_p 0     20f
+cw_xinn xin_n 0     20f
+
+.ic v(xin_p)={xin_start} v(xin_n)={xin_start} v(prm_p)={xin_start} v(prm_n)={xin_start}
+.ic v(lna_p)=0.6 v(lna_n)=0.6
+
+* ------------------------------------------------------------------------------
 * Phases
 * ------------------------------------------------------------------------------
-* The load starts switching at 40 us, once the static figures are taken.
-vph1  ph1  0 pulse(0 {vdd} 40u        1n 1n 71.125n 156.25n)
-vph2  ph2  0 pulse(0 {vdd} 40.078125u 1n 1n 71.125n 156.25n)
-vph1b ph1b 0 pulse({vdd} 0 40u        1n 1n 71.125n 156.25n)
-vph2b ph2b 0 pulse({vdd} 0 40.078125u 1n 1n 71.125n 156.25n)
+vph1  ph1  0 pulse(0 {vdd} {tcal}                1n 1n 71.125n {tclk})
+vph2  ph2  0 pulse(0 {vdd} {tcal + 78.125n}      1n 1n 71.125n {tclk})
+vph1b ph1b 0 pulse({vdd} 0 {tcal}                1n 1n 71.125n {tclk})
+vph2b ph2b 0 pulse({vdd} 0 {tcal + 78.125n}      1n 1n 71.125n {tclk})
+vph2c ph2c 0 pulse(0 {vdd} {trel + 78.125n}      1n 1n 71.125n {tclk})
 
 * ------------------------------------------------------------------------------
 * Integrator stand-in loads
@@ -30,12 +87,17 @@ vph2b ph2b 0 pulse({vdd} 0 40.078125u 1n 1n 71.125n 156.25n)
 * VCMI resets top plates that sit in phase 2 on summing nodes 40 mV apart. Their
 * common mode is VCMI in steady state, so only switch charge is left. A common-mode
 * error on them shifts VCMI by about 0.6 of itself.
+*
+* While cal is high Cs1 is idle and the summing nodes follow VCMI, so the
+* plates stay on VCMI until trel. Left switching against the fixed 0.3 V
+* below, they would pull VCMI back as a 100 kOhm switched resistor and halve
+* the precharge time.
 vsump sump 0 0.32
 vsumn sumn 0 0.28
 xs1   vcmi  ph1  topp  0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2   sump  ph2  topp  0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2   sump  ph2c topp  0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs3   vcmi  ph1  topn  0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs4   sumn  ph2  topn  0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs4   sumn  ph2c topn  0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcl1  topp  0    cap_cmim w=22u l=22u $ 0.75 pF of top plates per side
 xcl2  topn  0    cap_cmim w=22u l=22u
 
@@ -80,7 +142,7 @@ xcl8  cmfbn 0    cap_cmim w=5.6u l=5.6u
 
 .control
 save v(vcmi) v(vcmd) v(vcmo) v(vtp) v(vtn) i(vsrcp)
-tran 2n 80u uic
+tran 2n $&tcal uic
 
 * Static taps
 meas tran scmi    avg v(vcmi)  from=38u to=40u
@@ -115,55 +177,94 @@ if tcmo > tworst
   let tworst = tcmo
 end
 
+* Precharge from VDD
+alterparam xin_start = $&vdd_level
+reset
+tran 2n $&tend uic
+
+* Precharge wait
+* Each tap is read at the same point of a clock at the end of the wait and at
+* the end of the tail, so that the ripple cancels. VCMI and VCMD are read as
+* phase 1 ends and VTP - VTN as phase 2 ends.
+let twait = tcal + wait_count*tclk
+let thalf = tcal + wait_count*tclk/2
+let tw1   = twait - 85n
+let tw2   = twait - 7n
+let th1   = thalf - 85n
+let tf1   = trel - 85n
+let tf2   = trel - 7n
+meas tran peakcmi max  v(vcmi) from=$&tcal to=$&twait
+meas tran wcmi    find v(vcmi) at=$&tw1
+meas tran hcmi    find v(vcmi) at=$&th1
+meas tran fcmi    find v(vcmi) at=$&tf1
+meas tran wcmd    find v(vcmd) at=$&tw1
+meas tran fcmd    find v(vcmd) at=$&tf1
+meas tran wtp     find v(vtp)  at=$&tw2
+meas tran wtn     find v(vtn)  at=$&tw2
+meas tran ftp     find v(vtp)  at=$&tf2
+meas tran ftn     find v(vtn)  at=$&tf2
+
 * Switched load, last clock
-* Phase 1 ends at 79.9159 us and phase 2 at 79.994 us.
-meas tran e1cmi find v(vcmi) at=79.915u
-meas tran e2cmi find v(vcmi) at=79.993u
-meas tran e1tn  find v(vtn)  at=79.915u
-meas tran e2tn  find v(vtn)  at=79.993u
-meas tran e1cmd find v(vcmd) at=79.915u
-meas tran e2cmd find v(vcmd) at=79.993u
-meas tran e1tp  find v(vtp)  at=79.915u
-meas tran e2tp  find v(vtp)  at=79.993u
-meas tran e1cmo find v(vcmo) at=79.915u
-meas tran e2cmo find v(vcmo) at=79.993u
-meas tran ppcmi pp  v(vcmi) from=79.84375u to=80u
-meas tran pptn  pp  v(vtn)  from=79.84375u to=80u
-meas tran ppcmd pp  v(vcmd) from=79.84375u to=80u
-meas tran pptp  pp  v(vtp)  from=79.84375u to=80u
-meas tran ppcmo pp  v(vcmo) from=79.84375u to=80u
-meas tran lcmi  avg v(vcmi) from=76u to=80u
-meas tran ltn   avg v(vtn)  from=76u to=80u
-meas tran lcmd  avg v(vcmd) from=76u to=80u
-meas tran ltp   avg v(vtp)  from=76u to=80u
-meas tran lcmo  avg v(vcmo) from=76u to=80u
+* Phase 1 ends 85 ns and phase 2 ends 7 ns before the clock does.
+let te1 = tend - 85n
+let te2 = tend - 7n
+let tl0 = tend - tclk
+let tl4 = tend - 4u
+meas tran e1cmi find v(vcmi) at=$&te1
+meas tran e2cmi find v(vcmi) at=$&te2
+meas tran e1tn  find v(vtn)  at=$&te1
+meas tran e2tn  find v(vtn)  at=$&te2
+meas tran e1cmd find v(vcmd) at=$&te1
+meas tran e2cmd find v(vcmd) at=$&te2
+meas tran e1tp  find v(vtp)  at=$&te1
+meas tran e2tp  find v(vtp)  at=$&te2
+meas tran e1cmo find v(vcmo) at=$&te1
+meas tran e2cmo find v(vcmo) at=$&te2
+meas tran ppcmi pp  v(vcmi) from=$&tl0 to=$&tend
+meas tran pptn  pp  v(vtn)  from=$&tl0 to=$&tend
+meas tran ppcmd pp  v(vcmd) from=$&tl0 to=$&tend
+meas tran pptp  pp  v(vtp)  from=$&tl0 to=$&tend
+meas tran ppcmo pp  v(vcmo) from=$&tl0 to=$&tend
+meas tran lcmi  avg v(vcmi) from=$&tl4 to=$&tend
+meas tran ltn   avg v(vtn)  from=$&tl4 to=$&tend
+meas tran lcmd  avg v(vcmd) from=$&tl4 to=$&tend
+meas tran ltp   avg v(vtp)  from=$&tl4 to=$&tend
+meas tran lcmo  avg v(vcmo) from=$&tl4 to=$&tend
 
 * Figures
-let vcmi_v          = scmi
-let vtn_v           = stn
-let vcmd_v          = scmd
-let vtp_v           = stp
-let vcmo_v          = scmo
-let vtrim_mv        = (stp - stn) * 1e3
-let iladder_ua      = -iladder * 1e6
-let t_settle_us     = (tworst - 2u) * 1e6
-let ripple_vcmi_mv  = abs(e1cmi - e2cmi) * 1e3
-let ripple_vtn_mv   = abs(e1tn  - e2tn)  * 1e3
-let ripple_vcmd_mv  = abs(e1cmd - e2cmd) * 1e3
-let ripple_vtp_mv   = abs(e1tp  - e2tp)  * 1e3
-let ripple_vcmo_mv  = abs(e1cmo - e2cmo) * 1e3
-let spike_vcmi_mv   = ppcmi * 1e3
-let spike_vtn_mv    = pptn  * 1e3
-let spike_vcmd_mv   = ppcmd * 1e3
-let spike_vtp_mv    = pptp  * 1e3
-let spike_vcmo_mv   = ppcmo * 1e3
-let shift_vcmi_mv   = (lcmi - scmi) * 1e3
-let shift_vtn_mv    = (ltn  - stn)  * 1e3
-let shift_vcmd_mv   = (lcmd - scmd) * 1e3
-let shift_vtp_mv    = (ltp  - stp)  * 1e3
-let shift_vcmo_mv   = (lcmo - scmo) * 1e3
-let vtrim_loaded_mv = (ltp - ltn) * 1e3
+let vcmi_v                  = tran1.scmi
+let vtn_v                   = tran1.stn
+let vcmd_v                  = tran1.scmd
+let vtp_v                   = tran1.stp
+let vcmo_v                  = tran1.scmo
+let vtrim_mv                = (vtp_v - vtn_v) * 1e3
+let iladder_ua              = -tran1.iladder * 1e6
+let t_settle_us             = (tran1.tworst - 2u) * 1e6
+let wait_clocks             = wait_count
+let vcmi_peak_v             = peakcmi
+let vcmi_wait_error_mv      = (wcmi - fcmi) * 1e3
+let vcmi_half_wait_error_mv = (hcmi - fcmi) * 1e3
+let vcmd_wait_error_mv      = (wcmd - fcmd) * 1e3
+let vtrim_wait_error_mv     = ((wtp - wtn) - (ftp - ftn)) * 1e3
+let ripple_vcmi_mv          = abs(e1cmi - e2cmi) * 1e3
+let ripple_vtn_mv           = abs(e1tn  - e2tn)  * 1e3
+let ripple_vcmd_mv          = abs(e1cmd - e2cmd) * 1e3
+let ripple_vtp_mv           = abs(e1tp  - e2tp)  * 1e3
+let ripple_vcmo_mv          = abs(e1cmo - e2cmo) * 1e3
+let spike_vcmi_mv           = ppcmi * 1e3
+let spike_vtn_mv            = pptn  * 1e3
+let spike_vcmd_mv           = ppcmd * 1e3
+let spike_vtp_mv            = pptp  * 1e3
+let spike_vcmo_mv           = ppcmo * 1e3
+let shift_vcmi_mv           = (lcmi - vcmi_v) * 1e3
+let shift_vtn_mv            = (ltn  - vtn_v)  * 1e3
+let shift_vcmd_mv           = (lcmd - vcmd_v) * 1e3
+let shift_vtp_mv            = (ltp  - vtp_v)  * 1e3
+let shift_vcmo_mv           = (lcmo - vcmo_v) * 1e3
+let vtrim_loaded_mv         = (ltp - ltn) * 1e3
 print vcmi_v vtn_v vcmd_v vtp_v vcmo_v vtrim_mv iladder_ua t_settle_us
+print wait_clocks vcmi_peak_v vcmi_wait_error_mv vcmi_half_wait_error_mv
+print vcmd_wait_error_mv vtrim_wait_error_mv
 print ripple_vcmi_mv ripple_vtn_mv ripple_vcmd_mv ripple_vtp_mv ripple_vcmo_mv
 print spike_vcmi_mv spike_vtn_mv spike_vcmd_mv spike_vtp_mv spike_vcmo_mv
 print shift_vcmi_mv shift_vtn_mv shift_vcmd_mv shift_vtp_mv shift_vcmo_mv vtrim_loaded_mv

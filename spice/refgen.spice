@@ -7,17 +7,21 @@
 * ------------------------------------------------------------------------------
 * Ladder
 * ------------------------------------------------------------------------------
-* Lengths include the 160 Ohm contact at each end, so the taps sit on their
+* Lengths include the 80 Ohm contact at each end, so the taps sit on their
 * ratios of the 0.8 V span. xr3 and xr4 are identical because VTP - VTN sets the
-* trim step. They are 4% above VCMD +- 32 mV because the trim array draws its
+* trim step. They are 2% above VCMD +- 32 mV because the trim array draws its
 * switched-capacitor current from VTP into VTN, which pulls the two taps
 * together by about that much at ss_cold.
-xr1 vcmi  vrefn vss rhigh w=0.5u l=61.67u  b=0 $ 200 kOhm, span 0.25
-xr2 vtn   vcmi  vss rhigh w=0.5u l=51.389u b=0 $ 167 kOhm, span 0.2083
-xr3 vcmd  vtn   vss rhigh w=0.5u l=10.175u b=0 $ 33 kOhm, span 0.0417
-xr4 vtp   vcmd  vss rhigh w=0.5u l=10.175u b=0 $ 33 kOhm, span 0.0417
-xr5 vcmo  vtp   vss rhigh w=0.5u l=5.069u  b=0 $ 17 kOhm, span 0.0208
-xr6 vrefp vcmo  vss rhigh w=0.5u l=107.99u b=0 $ 350 kOhm, span 0.4375
+*
+* The ladder draws 2 uA, twice what the taps alone would need. While cal is
+* high VCMI carries both coupling capacitors (125 pF), and at 75 kOhm the
+* precharge settles inside the calibration wait at ss_cold.
+xr1 vcmi  vrefn vss rhigh w=1u l=67.539u b=0 $ 100 kOhm, span 0.25
+xr2 vtn   vcmi  vss rhigh w=1u l=56.499u b=0 $ 83.7 kOhm, span 0.2092
+xr3 vcmd  vtn   vss rhigh w=1u l=10.932u b=0 $ 16.3 kOhm, span 0.0408
+xr4 vtp   vcmd  vss rhigh w=1u l=10.932u b=0 $ 16.3 kOhm, span 0.0408
+xr5 vcmo  vtp   vss rhigh w=1u l=5.764u  b=0 $ 8.7 kOhm, span 0.0217
+xr6 vrefp vcmo  vss rhigh w=1u l=118.27u b=0 $ 175 kOhm, span 0.4375
 
 * ------------------------------------------------------------------------------
 * Tap decoupling
