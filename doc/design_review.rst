@@ -68,7 +68,7 @@ C3     serious   The DAC plates do not return to VCMD at ss_cold     Transmissio
                  (0.82 V left on the plate that was on VREFP).       their plate in the phase at ss_cold                 cd2_residue_refp/refn, every corner
 C4     serious   The trim loses its binary weights at ss_cold (the   Rail switches as transmission gates with their      own rows trim_carry, trim_step, trim_range_low
                  major carry goes the wrong way).                    PMOS in a VCMD well, bit switches scaled to the     and trim_range_high, every corner
-                                                                     bit; ladder taps 4% wider against the sag of
+                                                                     bit; ladder taps 2% wider against the sag of
                                                                      VTP - VTN under the trim load
 C5     serious   The offset bench reads start-up, not offset, at     Nodesets on the bias nodes with itl1 = 500, the     offset_untrimmed, every corner; a fallen-back
                  1.08 V: the operating point falls back and leaves   summing nodes held by the bench for four clocks,    operating point fails the run (honsa/runlog.py)
@@ -101,6 +101,7 @@ C14    serious   The SR latch parks between the rails when one       The compara
 
 The following cases were worked through and needed no change: the high-pass
 time constant Cc/(fs*Cs1) = 19.5 us with the DAC on its own capacitors; the
-enable-to-done budget of 1040 us; recovery from a transmit pedestal of one to
+enable-to-done budget (1040 us then, 1280.7 us with the 1024-clock wait of
+C6); recovery from a transmit pedestal of one to
 three times full scale; the common-mode levels at ss, 1.08 V, -10 C; the kT/C
 budget of 32 uV at 70 C.

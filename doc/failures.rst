@@ -192,7 +192,9 @@ from VTP into VTN through the ladder, which pulls the two taps together by
 about 4% at the high resistance of the wcs corner; larger tap capacitors do
 not help, because the sag is the mean current. The ladder segments between
 VTN, VCMD and VTP were made 4% longer, at the expense of the segments beyond
-them, so that VCMI and VCMO stay where they were.
+them, so that VCMI and VCMO stay where they were. Since the ladder was
+doubled to 2 uA for the calibration wait (section 18), the sag is half as
+large and the segments are 2% longer.
 
 17. Offset window read the bias settling
 ----------------------------------------
@@ -209,3 +211,14 @@ corner (at ngspice's limit of 100, gmin and source stepping failed in 3 of
 30 samples at ss_cold). x1's common mode then sits at 521 to 546 mV when the
 window opens at every corner, and on seven samples read over both windows
 the two readings agreed within 0.21 mV.
+
+18. VCMI still moving when the search starts
+--------------------------------------------
+
+The calibration short charges both coupling capacitors from VCMI. With the
+1 uA ladder (150 kOhm behind VCMI) and the 512-clock wait of the first
+plan, the refgen bench with the precharge load left VCMI 77 mV from its
+final level at ss_cold when the search would start, and 2.4 mV after 1024
+clocks, against 0.1 mV. The ladder now draws 2 uA, with half the
+resistance behind VCMI, and the wait is 1024 clocks: VCMI is 8.6 uV from
+its final level at ss_cold (calibration note, section 2).
