@@ -11,15 +11,12 @@
 * ------------------------------------------------------------------------------
 
 vdd    vdd    0 {vdd}
-vcmi   vcmi   0 0.30
-vtn    vtn    0 0.468
-vcmd   vcmd   0 0.50
-vtp    vtp    0 0.532
-vcmo   vcmo   0 0.55
-vrefp  vrefp  0 0.9
-vrefn  vrefn  0 0.1
-ib1    ib1    0 2u
-ib2    ib2    0 0.5u
+vrp    vrefp_src 0 0.9
+vrn    vrefn_src 0 0.1
+rrp    vrefp_src vrefp 20
+rrn    vrefn_src vrefn 20
+xref   vrefp vrefn vcmi vcmd vcmo vtp vtn vss refgen
+xbias  vdd ib1 ib2 vdd vss bias
 
 * ------------------------------------------------------------------------------
 * Phases, held
@@ -57,7 +54,7 @@ ii1c   0      a1c  dc 0 ac 0
 
 xint2  x1_p x1_n vg2_p vg2_n x2_p x2_n vcmi vcmd vrefp vrefn
 +      q1 q1 q1b q2 q2 q2b q2 lo q2b vdd lo vdd vss integ2
-xota2  a2p a2n x2_p x2_n a2c ib2 vbn2 vdd vss ota
+xota2  a2p a2n x2_p x2_n a2c ib2 vbn2 vdd vss ota2
 xcm2   x2_p x2_n f2c vcmo vbn2 q1 q1b q2 q2b vdd vss cmfb
 xcl_p  x2_p   vss cap_cmim w=3.05u l=3.05u                   $ comparator input, 15 fF
 xcl_n  x2_n   vss cap_cmim w=3.05u l=3.05u                   $ comparator input, 15 fF
@@ -86,10 +83,14 @@ bfix2  fx2    0 v = v(vbn2) + (0.5*(v(x2_p)+v(x2_n)) - v(vcmo))
 lfix2  fx2    f2c 1t
 
 * Switch-isolated plates (Cr and Cs2 bottoms in phase 2) float at DC, so every
-* node gets 1 Tohm to ground, and the nodesets spare source stepping.
+* node gets 1 Tohm to ground. At ss_cold the operating point still needs source
+* stepping, which it completes.
 .option rshunt=1e12
-.nodeset v(x1_p)=0.55 v(x1_n)=0.55 v(x2_p)=0.55 v(x2_n)=0.55
-.nodeset v(f1c)=0.35 v(a1c)=0.35 v(f2c)=0.22 v(a2c)=0.22
+.nodeset v(vrefp)=0.9 v(vrefn)=0.1 v(vcmi)=0.3 v(vcmd)=0.5 v(vtp)=0.532 v(vtn)=0.468 v(vcmo)=0.55
+.nodeset v(xbias.ngate)=0.27 v(xbias.pgate)=0.69 v(xbias.ncas)=0.55 v(xbias.source)=0.056
+.nodeset v(xbias.drain2)=0.32 v(xbias.kick)=0.003 v(xbias.drain9)=0.27 v(xbias.drain10)=0.28
+.nodeset v(x1_p)=0.54 v(x1_n)=0.54 v(x2_p)=0.54 v(x2_n)=0.54
+.nodeset v(f1c)=0.36 v(a1c)=0.36 v(f2c)=0.27 v(a2c)=0.27
 
 .control
 op

@@ -24,7 +24,7 @@ vcmo    cmo   0      0.55
 vsense1 ota1  ibias1 0
 vsense2 ota2  ibias2 0
 xota1   cmi cmi out1p out1n vbn1 ota1 vbn1 vdd 0 ota
-xota2   cmi cmi out2p out2n vbn2 ota2 vbn2 vdd 0 ota
+xota2   cmi cmi out2p out2n vbn2 ota2 vbn2 vdd 0 ota2
 rout1p  out1p cmo    100k
 rout1n  out1n cmo    100k
 rout2p  out2p cmo    100k

@@ -23,22 +23,24 @@ BRANCH    = 10e-6      # output cascode branch
 IBIAS     = 2e-6       # reference sunk from the ibias pin
 BIAS_UNIT = 0.5e-6     # each internal bias branch, small to save supply current
 R_SINK    = 4.2e3      # fold sink degeneration, rppd
-OTA2_SCALE = 0.25
+RPPD_SQUARE  = 260.0
+RHIGH_SQUARE = 1360.0
 
 # role: (kind, L um, gm/ID target, current per device)
 ROLES = {
     "input pair":       ("pmos", 0.7, 29.4, TAIL / 2),
     "tail":             ("pmos", 8.0, 8, TAIL),
     "top source":       ("pmos", 8.0, 8, BRANCH),
-    "pmos cascode":     ("pmos", 0.5, 16, BRANCH),
-    "nmos cascode":     ("nmos", 0.5, 22, BRANCH),
+    "pmos cascode":     ("pmos", 0.5, 20, BRANCH),
+    "nmos cascode":     ("nmos", 0.5, 25, BRANCH),
     "fold sink":        ("nmos", 4.0, 18, BRANCH + TAIL / 2),
 }
 
-# Cascode gate diodes are sized for a gate voltage, not a gm/ID. The NMOS
-# margin also covers the cascode's body effect and its Vgs, which rises faster
-# than the diode's towards ss_cold, and keeps OTA2's fold sinks in saturation.
-MARGIN_N = 0.12
+# vcn comes from a replica of the NMOS cascode on a level resistor, so the
+# fold node sits at the resistor's drop. The replica lands 10 to 20 mV above
+# it, which is the only margin the sink gets. vcp still comes from a long
+# diode sized for a gate voltage.
+MARGIN_N = 0.0
 MARGIN_P = 0.04
 DIODE_L = {"nmos": 12.0, "pmos": 8.0}
 
@@ -64,14 +66,6 @@ def lookup(table, length, gm_id):
     rows = rows[np.argmax(rows["gm_id"]):]
     order = np.argsort(rows["gm_id"])
     return {name: float(np.interp(gm_id, rows["gm_id"][order], rows[name][order]))
-            for name in rows.dtype.names}
-
-
-def at_density(table, length, id_w):
-    """Row at a given current density, for OTA2 on OTA1's widths."""
-    rows = table[np.isclose(table["l_um"], length)]
-    order = np.argsort(rows["id_w"])
-    return {name: float(np.interp(id_w, rows["id_w"][order], rows[name][order]))
             for name in rows.dtype.names}
 
 
@@ -128,16 +122,74 @@ def report(label, devices):
               f"{d['vn'] * 1e9:6.1f} {d['cgg'] * 1e15:7.1f} {max(1, round(d['w'] / FINGER_UM)):3d}")
 
 
-def ota2(tables, devices):
-    """OTA1's devices at a quarter of the current."""
-    scaled = {}
-    for role, d in devices.items():
-        current = d["id"] * OTA2_SCALE
-        row = at_density(tables[d["kind"]], d["l"], current / (d["w"] * 1e-6))
-        scaled[role] = dict(d, id=current, gm_id=row["gm_id"], gm=row["gm_id"] * current,
-                            vgs=row["vgs"], vdsat=row["vdsat"], gm_gds=row["gm_gds"],
-                            vn=row["vn_band"] * math.sqrt(TABLE_W_OVER_L * d["l"] / d["w"]))
-    return scaled
+# ------------------------------------------------------------------------------
+# OTA2
+# ------------------------------------------------------------------------------
+# Same topology, sized for its own job. In band, its input noise reaches x1 as
+# (Cs2 + Cd2)/Cs2 of itself and the modulator input through |1 - 1/z|/b1 of
+# that, so the pair is sized for current and capacitance, not for noise.
+
+OTA2_TAIL   = 4.5e-6
+OTA2_BRANCH = 2.5e-6
+OTA2_IBIAS  = 0.5e-6
+OTA2_UNIT   = 0.125e-6
+OTA2_ROLES = {
+    "input pair":       ("pmos", 0.7, 25, OTA2_TAIL / 2),
+    "tail":             ("pmos", 4.0, 10, OTA2_TAIL),
+    "top source":       ("pmos", 4.0, 10, OTA2_BRANCH),
+    "pmos cascode":     ("pmos", 0.5, 20, OTA2_BRANCH),
+    "nmos cascode":     ("nmos", 1.0, 25, OTA2_BRANCH),
+    "fold sink":        ("nmos", 4.0, 18, OTA2_BRANCH + OTA2_TAIL / 2),
+}
+OTA2_FOLD = 0.19
+C_S2, C_D2, C_I2 = 0.25e-12, 0.08e-12, 0.5e-12
+B1 = 0.16
+FS = 6.4e6
+BAND = (20e3, 50e3)
+
+
+def ota2(tables):
+    roles = dict(ROLES)
+    ROLES.update(OTA2_ROLES)
+    devices = {role: size(tables, role) for role in OTA2_ROLES}
+    ROLES.clear()
+    ROLES.update(roles)
+    top, cascode = devices["top source"], devices["pmos cascode"]
+    devices["vcp diode"] = diode(tables["pmos"], "pmos",
+                                 top["vdsat"] + MARGIN_P + cascode["vgs"], OTA2_UNIT)
+    return devices
+
+
+def ota2_report(devices, corner):
+    report(f"OTA2 at {corner}", devices)
+    gm_in = devices["input pair"]["gm"]
+    parts = {
+        "input pair": devices["input pair"]["vn"],
+        "fold sink": devices["fold sink"]["gm"] * devices["fold sink"]["vn"] / gm_in,
+        "top source": devices["top source"]["gm"] * devices["top source"]["vn"] / gm_in,
+    }
+    total = math.sqrt(2 * sum(value ** 2 for value in parts.values()))
+    f_rms = math.sqrt((BAND[1] ** 3 - BAND[0] ** 3) / (3 * (BAND[1] - BAND[0])))
+    weight = (C_S2 + C_D2) / C_S2 * 2 * math.sin(math.pi * f_rms / FS) / B1
+    band = total * math.sqrt(BAND[1] - BAND[0])
+    print(f"\n  band noise {total * 1e9:.0f} nV/rtHz, {band * 1e6:.1f} uVrms, "
+          f"{weight:.2f} of it at the modulator input ({band * weight * 1e6:.1f} uVrms)")
+
+    c_in = devices["input pair"]["cgg"]
+    beta = C_I2 / (C_I2 + C_S2 + C_D2 + c_in)
+    charge = C_S2 * 0.18 + C_D2 * 0.4
+    slew = OTA2_TAIL / 2
+    print(f"  input capacitance {c_in * 1e15:.0f} fF per side, phase-2 feedback factor {beta:.2f}")
+    print(f"  phase-2 charge {charge * 1e15:.0f} fC a side, {charge / slew * 1e9:.0f} ns of slew at tt, "
+          + ", ".join(f"{charge / (slew * k) * 1e9:.0f} ns" for k in SS_COLD_BIAS)
+          + " at the ss_cold bias")
+
+    cascode = devices["nmos cascode"]
+    r_fold = OTA2_FOLD / OTA2_UNIT
+    print(f"  vcn replica {cascode['w'] * OTA2_UNIT / cascode['id']:.2f} um on "
+          f"{r_fold / 1e6:.2f} Mohm, rhigh 0.5 um wide and {r_fold / RHIGH_SQUARE * 0.5:.0f} um long")
+    supply = OTA2_IBIAS + OTA2_TAIL + 2 * OTA2_BRANCH + 3 * OTA2_UNIT
+    print(f"  supply {supply * 1e6:.2f} uA with the ibias reference")
 
 
 def main():
@@ -152,9 +204,13 @@ def main():
     fold = sink["id"] * R_SINK + sink["vdsat"] + MARGIN_N
     vcn = fold + devices["nmos cascode"]["vgs"]
     vcp_drop = top["vdsat"] + MARGIN_P + devices["pmos cascode"]["vgs"]
-    devices["vcn diode"] = diode(tables["nmos"], "nmos", vcn, BIAS_UNIT)
     devices["vcp diode"] = diode(tables["pmos"], "pmos", vcp_drop, BIAS_UNIT)
     report(f"OTA1 at {args.corner}", devices)
+    cascode = devices["nmos cascode"]
+    r_fold = fold / BIAS_UNIT
+    print(f"\n  vcn replica {cascode['w'] * BIAS_UNIT / cascode['id']:.2f} um on "
+          f"{r_fold / 1e3:.0f} kohm, rppd 0.5 um wide and "
+          f"{r_fold / RPPD_SQUARE * 0.5:.0f} um long")
 
     # Mirrors and replica
     unit = top["w"] * BIAS_UNIT / top["id"]
@@ -191,9 +247,7 @@ def main():
     print(f"  input pair source {0.30 + devices['input pair']['vgs']:.2f} V, "
           f"tail Vdsat {devices['tail']['vdsat']:.2f} V")
 
-    second = ota2(tables, {role: devices[role] for role in ROLES})
-    report(f"OTA2 at {args.corner}, same widths at a quarter of the current", second)
-    print(f"\n  slew current {TAIL / 2 * OTA2_SCALE * 1e6:.2f} uA per side")
+    ota2_report(ota2(tables), args.corner)
 
 
 if __name__ == "__main__":

@@ -30,7 +30,7 @@ xcmfb1    x1_p x1_n cmfb1 vcmo vbn1 p1 p1b p2 p2b vdd vss cmfb
 * ------------------------------------------------------------------------------
 xint2     x1_p x1_n vg2_p vg2_n x2_p x2_n vcmi vcmd vrefp vrefn
 +         p1 p1d p1db p2 p2d p2db dn1 dn0 dpb1 dpb0 rst vdd vss integ2
-xota2     vg2_n vg2_p x2_p x2_n cmfb2 ibias2 vbn2 vdd vss ota
+xota2     vg2_n vg2_p x2_p x2_n cmfb2 ibias2 vbn2 vdd vss ota2
 xcmfb2    x2_p x2_n cmfb2 vcmo vbn2 p1 p1b p2 p2b vdd vss cmfb
 
 * ------------------------------------------------------------------------------

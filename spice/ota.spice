@@ -9,17 +9,24 @@
 * ------------------------------------------------------------------------------
 * The PMOS unit is 1.725u/8u for 0.5 uA of OTA1, drawn as 3.45 um fingers.
 * Every PMOS mirror and NMOS sink uses the same finger width as its reference,
-* because the kit's model drifts with finger width; the two half-unit bias
-* branches are the exception, where a few percent do not matter.
+* because the kit's model drifts with finger width; the half-finger replicas
+* are the exception, where a few millivolts do not matter.
+*
+* vcn is a diode-connected copy of the NMOS cascode, at its length and current
+* density, standing on an rppd resistor. The fold node then sits at the
+* resistor's drop. The bias current is a beta multiplier on rppd, so that drop
+* is PTAT and free of the sheet-resistance corner, as are the degeneration drop
+* and the sink's saturation voltage that it must cover.
 
 xmpb   ibias ibias vdd   vdd   sg13_lv_pmos w=6.9u l=8u ng=2 as=2.346p ad=2.346p ps=14.48u pd=14.48u    $ diode, four 0.5 uA units
 xmpn   vbn   ibias vdd   vdd   sg13_lv_pmos w=1.725u l=8u ng=1 as=0.587p ad=0.587p ps=4.13u pd=4.13u   $ one unit into the vbn diode
-xmpc   vcn   ibias vdd   vdd   sg13_lv_pmos w=1.725u l=8u ng=1 as=0.587p ad=0.587p ps=4.13u pd=4.13u   $ one unit into the vcn diode
+xmpc   vcn   ibias vdd   vdd   sg13_lv_pmos w=1.725u l=8u ng=1 as=0.587p ad=0.587p ps=4.13u pd=4.13u   $ one unit into the vcn replica
 xmnb   vbn   vbn   nrep  vss   sg13_lv_nmos w=1.89u l=4u ng=1 as=0.643p ad=0.643p ps=4.46u pd=4.46u    $ half a sink finger, 1/38
 xmnr   vcp   vbn   nrep  vss   sg13_lv_nmos w=1.89u l=4u ng=1 as=0.643p ad=0.643p ps=4.46u pd=4.46u    $ second replica, feeds the vcp diode
 xrrep  nrep  vss   vss  rppd w=0.5u l=154u b=0                                                           $ 80k, 19 of the sink resistor
-xmncd  vcn   vcn   vss   vss   sg13_lv_nmos w=0.2u l=12u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u    $ weak diode, fold node + cascode Vgs, holds OTA2's sinks
-xmpcd  vcp   vcp   vdd   vdd   sg13_lv_pmos w=0.77u l=8u ng=1 as=0.262p ad=0.262p ps=2.22u pd=2.22u    $ weak diode, top source Vdsat + 40 mV
+xmncr  vcn   vcn   fcas  vss   sg13_lv_nmos w=1.23u l=0.5u ng=1 as=0.418p ad=0.418p ps=3.14u pd=3.14u   $ half a cascode finger, 1/20 of xm5
+xrcas  fcas  vss   vss  rppd w=0.5u l=820u b=0                                                           $ 430k, fold node 0.19 V (ota bench, ss_cold) to 0.28 V (ff_hot)
+xmpcd  vcp   vcp   vdd   vdd   sg13_lv_pmos w=0.77u l=8u ng=1 as=0.262p ad=0.262p ps=2.22u pd=2.22u    $ weak diode, top source Vds 0.26 V (ota bench, ss_hot)
 
 * ------------------------------------------------------------------------------
 * Input pair and tail
@@ -39,8 +46,8 @@ xm3    foldp cmfb  srcp  vss   sg13_lv_nmos w=72u l=4u ng=19 as=24.48p ad=24.48p
 xm4    foldn cmfb  srcn  vss   sg13_lv_nmos w=72u l=4u ng=19 as=24.48p ad=24.48p ps=144.7u pd=144.7u    $ 19 uA at gm/ID 18, long for flicker
 xr3    srcp  vss   vss  rppd w=2u l=32u b=0                                                              $ 4.2k, 80 mV, degeneration for noise
 xr4    srcn  vss   vss  rppd w=2u l=32u b=0                                                              $ 4.2k, 80 mV, degeneration for noise
-xm5    outn  vcn   foldp vss   sg13_lv_nmos w=12.3u l=0.5u ng=5 as=4.182p ad=4.182p ps=25.28u pd=25.28u  $ gm/ID 22, low Vdsat for swing
-xm6    outp  vcn   foldn vss   sg13_lv_nmos w=12.3u l=0.5u ng=5 as=4.182p ad=4.182p ps=25.28u pd=25.28u  $ gm/ID 22, low Vdsat for swing
+xm5    outn  vcn   foldp vss   sg13_lv_nmos w=24.6u l=0.5u ng=10 as=8.364p ad=8.364p ps=49.88u pd=49.88u   $ gm/ID 25, low Vdsat for swing
+xm6    outp  vcn   foldn vss   sg13_lv_nmos w=24.6u l=0.5u ng=10 as=8.364p ad=8.364p ps=49.88u pd=49.88u   $ gm/ID 25, low Vdsat for swing
 
 * ------------------------------------------------------------------------------
 * PMOS sources and cascodes
@@ -48,7 +55,7 @@ xm6    outp  vcn   foldn vss   sg13_lv_nmos w=12.3u l=0.5u ng=5 as=4.182p ad=4.1
 
 xm7    topn  ibias vdd   vdd   sg13_lv_pmos w=34.5u l=8u ng=10 as=11.73p ad=11.73p ps=69.68u pd=69.68u  $ 20 units, gm/ID 8 and long for noise
 xm8    topp  ibias vdd   vdd   sg13_lv_pmos w=34.5u l=8u ng=10 as=11.73p ad=11.73p ps=69.68u pd=69.68u  $ 20 units, gm/ID 8 and long for noise
-xm9    outn  vcp   topn  vdd   sg13_lv_pmos w=13.4u l=0.5u ng=5 as=4.556p ad=4.556p ps=27.48u pd=27.48u  $ gm/ID 16
-xm10   outp  vcp   topp  vdd   sg13_lv_pmos w=13.4u l=0.5u ng=5 as=4.556p ad=4.556p ps=27.48u pd=27.48u  $ gm/ID 16
+xm9    outn  vcp   topn  vdd   sg13_lv_pmos w=26.8u l=0.5u ng=10 as=9.112p ad=9.112p ps=54.28u pd=54.28u   $ gm/ID 20, low Vdsat for 1.08 V
+xm10   outp  vcp   topp  vdd   sg13_lv_pmos w=26.8u l=0.5u ng=10 as=9.112p ad=9.112p ps=54.28u pd=54.28u   $ gm/ID 20, low Vdsat for 1.08 V
 
 .ends ota
