@@ -21,7 +21,7 @@ xota1     vg_n vg_p x1_p x1_n cmfb1 ibias1 vbn1 vdd 0 ota
 xcmfb1    x1_p x1_n cmfb1 vcmo vbn1 lo vdd vdd lo vdd 0 cmfb
 xint2     x1_p x1_n vg2_p vg2_n x2_p x2_n vcmi vcmd vrefp vrefn
 +         lo lo vdd vdd vdd lo dn1 lo lo vdd lo vdd 0 integ2
-xota2     vg2_n vg2_p x2_p x2_n cmfb2 ibias2 vbn2 vdd 0 ota
+xota2     vg2_n vg2_p x2_p x2_n cmfb2 ibias2 vbn2 vdd 0 ota2
 xcmfb2    x2_p x2_n cmfb2 vcmo vbn2 lo vdd vdd lo vdd 0 cmfb
 cx2_p     x2_p 0 15f                                             $ comparator input
 cx2_n     x2_n 0 15f
@@ -70,12 +70,12 @@ lfix2     fix2  cmfb2 1t
 .nodeset v(xbias.ngate)=0.3   v(xbias.drain2)=0.34  v(xbias.source)=0.05 v(xbias.ncas)=0.61
 .nodeset v(xbias.pgate)={vdd - 0.52} v(xbias.kick)=0  v(xbias.drain9)=0.29 v(xbias.drain10)=0.3
 .nodeset v(ibias1)={vdd - 0.58} v(ibias2)={vdd - 0.46} v(vbn1)=0.38 v(vbn2)=0.26
-.nodeset v(xota1.foldp)=0.26 v(xota1.foldn)=0.26 v(xota1.srcp)=0.07 v(xota1.srcn)=0.07
+.nodeset v(xota1.foldp)=0.23 v(xota1.foldn)=0.23 v(xota1.srcp)=0.07 v(xota1.srcn)=0.07
 .nodeset v(xota1.topp)={vdd - 0.2} v(xota1.topn)={vdd - 0.2} v(xota1.vcp)={vdd - 0.69}
-.nodeset v(xota1.vcn)=0.62  v(xota1.tail)=0.63  v(xota1.nrep)=0.08
-.nodeset v(xota2.foldp)=0.14 v(xota2.foldn)=0.14 v(xota2.srcp)=0.02 v(xota2.srcn)=0.02
+.nodeset v(xota1.vcn)=0.53  v(xota1.tail)=0.63  v(xota1.nrep)=0.08
+.nodeset v(xota2.foldp)=0.2  v(xota2.foldn)=0.2
 .nodeset v(xota2.topp)={vdd - 0.12} v(xota2.topn)={vdd - 0.12} v(xota2.vcp)={vdd - 0.54}
-.nodeset v(xota2.vcn)=0.42  v(xota2.tail)=0.59  v(xota2.nrep)=0.02
+.nodeset v(xota2.vcn)=0.49  v(xota2.tail)=0.59
 .nodeset v(cmfb1)=0.37 v(cmfb2)=0.25 v(xcmfb1.bot)=0.37 v(xcmfb2.bot)=0.25
 .nodeset v(x1_p)=0.53 v(x1_n)=0.53 v(x2_p)=0.54 v(x2_n)=0.54
 .nodeset v(vg_p)=0.3  v(vg_n)=0.3  v(vg2_p)=0.3 v(vg2_n)=0.3 v(xin_p)=0.3 v(xin_n)=0.3

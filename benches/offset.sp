@@ -99,7 +99,7 @@ vib2      ibias2 0 0.6                                           $ OTA2's bias d
 * with the coupling capacitors: the start-up charge would then drift VCMI
 * with a time constant of tens of microseconds through the window.
 .nodeset v(xbias.ngate)=0.3 v(xbias.pgate)={vdd - 0.53} v(xbias.ncas)=0.66 v(cmfb1)=0.38
-.nodeset v(ibias1)=0.5 v(vbn1)=0.39 v(xota1.vcn)=0.6 v(xota1.vcp)={vdd - 0.69} v(xota1.tail)={vdd - 0.42}
+.nodeset v(ibias1)=0.5 v(vbn1)=0.39 v(xota1.vcn)=0.53 v(xota1.vcp)={vdd - 0.69} v(xota1.tail)=0.63
 .ic v(x1_p)=0.55 v(x1_n)=0.55 v(vg_p)=0.3 v(vg_n)=0.3
 .nodeset v(vcmi)=0.3 v(vcmd)=0.5 v(vtp)=0.532 v(vtn)=0.468 v(vcmo)=0.5525
 .nodeset v(xin_p)=0.3 v(xin_n)=0.3

@@ -38,7 +38,7 @@ xota1     vg_n vg_p x1_p x1_n cmfb1 ibias1 vbn1 vdd 0 ota
 xcmfb1    x1_p x1_n cmfb1 vcmo vbn1 p1 p1b p2 p2b vdd 0 cmfb
 xint2     x1_p x1_n vg2_p vg2_n x2_p x2_n vcmi vcmd vrefp vrefn
 +         p1 p1d p1db p2 p2d p2db dn1 dn0 dpb1 dpb0 rst vdd 0 integ2
-xota2     vg2_n vg2_p x2_p x2_n cmfb2 ibias2 vbn2 vdd 0 ota
+xota2     vg2_n vg2_p x2_p x2_n cmfb2 ibias2 vbn2 vdd 0 ota2
 xcmfb2    x2_p x2_n cmfb2 vcmo vbn2 p1 p1b p2 p2b vdd 0 cmfb
 cx2_p     x2_p 0 15f                                             $ comparator input
 cx2_n     x2_n 0 15f
@@ -91,8 +91,8 @@ vtrim5    trim5 0 {vdd}
 .nodeset v(xbias.ngate)=0.3   v(xbias.drain2)=0.34  v(xbias.source)=0.05 v(xbias.ncas)=0.61
 .nodeset v(xbias.pgate)={vdd - 0.52} v(xbias.kick)=0  v(xbias.drain9)=0.29 v(xbias.drain10)=0.3
 .nodeset v(ibias1)={vdd - 0.58} v(ibias2)={vdd - 0.46} v(vbn1)=0.38 v(vbn2)=0.26
-.nodeset v(xota1.vcn)=0.62 v(xota1.vcp)={vdd - 0.69} v(xota1.tail)=0.63 v(xota1.nrep)=0.08
-.nodeset v(xota2.vcn)=0.42 v(xota2.vcp)={vdd - 0.54} v(xota2.tail)=0.59 v(xota2.nrep)=0.02
+.nodeset v(xota1.vcn)=0.53 v(xota1.vcp)={vdd - 0.69} v(xota1.tail)=0.63 v(xota1.nrep)=0.08
+.nodeset v(xota2.vcn)=0.49 v(xota2.vcp)={vdd - 0.6} v(xota2.tail)=0.59
 .nodeset v(vcmi)=0.3  v(vcmd)=0.5  v(vtp)=0.533 v(vtn)=0.467 v(vcmo)=0.55
 .ic v(vg_p)=0.3 v(vg_n)=0.3 v(vg2_p)=0.3 v(vg2_n)=0.3
 .ic v(x1_p)=0.55 v(x1_n)=0.55 v(x2_p)=0.55 v(x2_n)=0.55 v(xin_p)=0.3 v(xin_n)=0.3

@@ -18,11 +18,11 @@ KT4 = 4 * 1.380649e-23 * 300.15
 # Design choices
 # ------------------------------------------------------------------------------
 
-TAIL      = 18e-6      # OTA1, set by the phase-2 slew charge
-BRANCH    = 10e-6      # output cascode branch
+TAIL      = 22e-6      # OTA1, linear part of the phase-2 settling
+BRANCH    = 12e-6      # output cascode branch, the phase-2 slew current
 IBIAS     = 2e-6       # reference sunk from the ibias pin
 BIAS_UNIT = 0.5e-6     # each internal bias branch, small to save supply current
-R_SINK    = 4.2e3      # fold sink degeneration, rppd
+R_SINK    = 3.48e3     # fold sink degeneration, rppd, 80 mV
 RPPD_SQUARE  = 260.0
 RHIGH_SQUARE = 1360.0
 

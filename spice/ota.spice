@@ -21,10 +21,10 @@
 xmpb   ibias ibias vdd   vdd   sg13_lv_pmos w=6.9u l=8u ng=2 as=2.346p ad=2.346p ps=14.48u pd=14.48u    $ diode, four 0.5 uA units
 xmpn   vbn   ibias vdd   vdd   sg13_lv_pmos w=1.725u l=8u ng=1 as=0.587p ad=0.587p ps=4.13u pd=4.13u   $ one unit into the vbn diode
 xmpc   vcn   ibias vdd   vdd   sg13_lv_pmos w=1.725u l=8u ng=1 as=0.587p ad=0.587p ps=4.13u pd=4.13u   $ one unit into the vcn replica
-xmnb   vbn   vbn   nrep  vss   sg13_lv_nmos w=1.89u l=4u ng=1 as=0.643p ad=0.643p ps=4.46u pd=4.46u    $ half a sink finger, 1/38
+xmnb   vbn   vbn   nrep  vss   sg13_lv_nmos w=1.89u l=4u ng=1 as=0.643p ad=0.643p ps=4.46u pd=4.46u    $ half a sink finger, 1/46
 xmnr   vcp   vbn   nrep  vss   sg13_lv_nmos w=1.89u l=4u ng=1 as=0.643p ad=0.643p ps=4.46u pd=4.46u    $ second replica, feeds the vcp diode
-xrrep  nrep  vss   vss  rppd w=0.5u l=154u b=0                                                           $ 80k, 19 of the sink resistor
-xmncr  vcn   vcn   fcas  vss   sg13_lv_nmos w=1.23u l=0.5u ng=1 as=0.418p ad=0.418p ps=3.14u pd=3.14u   $ half a cascode finger, 1/20 of xm5
+xrrep  nrep  vss   vss  rppd w=0.5u l=154u b=0                                                           $ 80k, 23 of the sink resistor
+xmncr  vcn   vcn   fcas  vss   sg13_lv_nmos w=1.23u l=0.5u ng=1 as=0.418p ad=0.418p ps=3.14u pd=3.14u   $ half a cascode finger, 1/24 of xm5
 xrcas  fcas  vss   vss  rppd w=0.5u l=820u b=0                                                           $ 430k, fold node 0.19 V (ota bench, ss_cold) to 0.28 V (ff_hot)
 xmpcd  vcp   vcp   vdd   vdd   sg13_lv_pmos w=0.77u l=8u ng=1 as=0.262p ad=0.262p ps=2.22u pd=2.22u    $ weak diode, top source Vds 0.26 V (ota bench, ss_hot)
 
@@ -34,7 +34,7 @@ xmpcd  vcp   vcp   vdd   vdd   sg13_lv_pmos w=0.77u l=8u ng=1 as=0.262p ad=0.262
 * The pair is short and wide: deep weak inversion gives the most gm for the
 * least gate capacitance on the summing node, which weights all of OTA1's noise.
 
-xmt    tail  ibias vdd   vdd   sg13_lv_pmos w=62.1u l=8u ng=18 as=21.11p ad=21.11p ps=124.9u pd=124.9u  $ 36 units, Vdsat 0.22 leaves 0.4 V at ss_cold
+xmt    tail  ibias vdd   vdd   sg13_lv_pmos w=75.9u l=8u ng=22 as=25.81p ad=25.81p ps=152.5u pd=152.5u  $ 44 units, gm for the linear part of the phase-2 settling
 xm1    foldp inp   tail  tail  sg13_lv_pmos w=350u l=0.7u ng=140 as=119p ad=119p ps=700.7u pd=700.7u   $ gm/ID 29, noise against Cgs
 xm2    foldn inn   tail  tail  sg13_lv_pmos w=350u l=0.7u ng=140 as=119p ad=119p ps=700.7u pd=700.7u   $ gm/ID 29, noise against Cgs
 
@@ -42,20 +42,20 @@ xm2    foldn inn   tail  tail  sg13_lv_pmos w=350u l=0.7u ng=140 as=119p ad=119p
 * Fold sinks and NMOS cascodes
 * ------------------------------------------------------------------------------
 
-xm3    foldp cmfb  srcp  vss   sg13_lv_nmos w=72u l=4u ng=19 as=24.48p ad=24.48p ps=144.7u pd=144.7u    $ 19 uA at gm/ID 18, long for flicker
-xm4    foldn cmfb  srcn  vss   sg13_lv_nmos w=72u l=4u ng=19 as=24.48p ad=24.48p ps=144.7u pd=144.7u    $ 19 uA at gm/ID 18, long for flicker
-xr3    srcp  vss   vss  rppd w=2u l=32u b=0                                                              $ 4.2k, 80 mV, degeneration for noise
-xr4    srcn  vss   vss  rppd w=2u l=32u b=0                                                              $ 4.2k, 80 mV, degeneration for noise
-xm5    outn  vcn   foldp vss   sg13_lv_nmos w=24.6u l=0.5u ng=10 as=8.364p ad=8.364p ps=49.88u pd=49.88u   $ gm/ID 25, low Vdsat for swing
-xm6    outp  vcn   foldn vss   sg13_lv_nmos w=24.6u l=0.5u ng=10 as=8.364p ad=8.364p ps=49.88u pd=49.88u   $ gm/ID 25, low Vdsat for swing
+xm3    foldp cmfb  srcp  vss   sg13_lv_nmos w=87.16u l=4u ng=23 as=29.63p ad=29.63p ps=175.0u pd=175.0u $ 23 uA at gm/ID 18, long for flicker
+xm4    foldn cmfb  srcn  vss   sg13_lv_nmos w=87.16u l=4u ng=23 as=29.63p ad=29.63p ps=175.0u pd=175.0u $ 23 uA at gm/ID 18, long for flicker
+xr3    srcp  vss   vss  rppd w=2u l=26.43u b=0                                                           $ 3.5k, 80 mV, degeneration for noise
+xr4    srcn  vss   vss  rppd w=2u l=26.43u b=0                                                           $ 3.5k, 80 mV, degeneration for noise
+xm5    outn  vcn   foldp vss   sg13_lv_nmos w=29.52u l=0.5u ng=12 as=10.04p ad=10.04p ps=59.72u pd=59.72u  $ gm/ID 25, low Vdsat for swing
+xm6    outp  vcn   foldn vss   sg13_lv_nmos w=29.52u l=0.5u ng=12 as=10.04p ad=10.04p ps=59.72u pd=59.72u  $ gm/ID 25, low Vdsat for swing
 
 * ------------------------------------------------------------------------------
 * PMOS sources and cascodes
 * ------------------------------------------------------------------------------
 
-xm7    topn  ibias vdd   vdd   sg13_lv_pmos w=34.5u l=8u ng=10 as=11.73p ad=11.73p ps=69.68u pd=69.68u  $ 20 units, gm/ID 8 and long for noise
-xm8    topp  ibias vdd   vdd   sg13_lv_pmos w=34.5u l=8u ng=10 as=11.73p ad=11.73p ps=69.68u pd=69.68u  $ 20 units, gm/ID 8 and long for noise
-xm9    outn  vcp   topn  vdd   sg13_lv_pmos w=26.8u l=0.5u ng=10 as=9.112p ad=9.112p ps=54.28u pd=54.28u   $ gm/ID 20, low Vdsat for 1.08 V
-xm10   outp  vcp   topp  vdd   sg13_lv_pmos w=26.8u l=0.5u ng=10 as=9.112p ad=9.112p ps=54.28u pd=54.28u   $ gm/ID 20, low Vdsat for 1.08 V
+xm7    topn  ibias vdd   vdd   sg13_lv_pmos w=41.4u l=8u ng=12 as=14.08p ad=14.08p ps=83.48u pd=83.48u  $ 24 units, 12 uA of phase-2 slew, gm/ID 8 and long for noise
+xm8    topp  ibias vdd   vdd   sg13_lv_pmos w=41.4u l=8u ng=12 as=14.08p ad=14.08p ps=83.48u pd=83.48u  $ 24 units, 12 uA of phase-2 slew, gm/ID 8 and long for noise
+xm9    outn  vcp   topn  vdd   sg13_lv_pmos w=32.16u l=0.5u ng=12 as=10.93p ad=10.93p ps=65.0u pd=65.0u    $ gm/ID 20, low Vdsat for 1.08 V
+xm10   outp  vcp   topp  vdd   sg13_lv_pmos w=32.16u l=0.5u ng=12 as=10.93p ad=10.93p ps=65.0u pd=65.0u    $ gm/ID 20, low Vdsat for 1.08 V
 
 .ends ota
