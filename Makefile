@@ -6,8 +6,10 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN     := build/signoff/honsa.sim.conversion/spec/conversion/tt
+CROSSED := ss_cold_high,ff_hot_low,ff_cold_low,sf_cold_low,fs_cold_low,sf_hot_high,fs_hot_high,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
+BLOCKS  := comparator clkgen startup soak ota stability noise switches settling refgen
 
-.PHONY: all install tables sizing sim soak accuracy test check clean
+.PHONY: all install tables sizing sim soak accuracy crossings test check clean
 
 all: check
 
@@ -45,6 +47,13 @@ soak: install
 # Integrator outputs at the sign-off settings against a tight reference
 accuracy: install
 	$(SIGNOFF) sim signoff/honsa.toml accuracy --corner tt
+
+# Each block's shortest bench at the crossed corners, recorded in the corner
+# note
+crossings: install
+	@status=0; for bench in $(BLOCKS); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSED) -j 4 || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -75,21 +75,28 @@ C5     serious   The offset bench reads start-up, not offset, at     Nodesets on
                  OTA1 railed.                                        the second integrator held in reset, window
                                                                      of 8 clocks from clock 12, trim step over 16
                                                                      clocks in the switches bench
-C6     serious   VCMI is loaded by the coupling capacitors'          Not mended here; the corners and mismatch work      refgen bench with the precharge load (to come)
-                 precharge, relaxing with about 22 us at ss_cold.    sizes the ladder or a buffer and the wait
-C7     moderate  The noise row at ff_hot (62.0 uV) is mostly gate    Not mended here; capacitor scaling is chosen in     noise (pending)
-                 leakage shot noise that the held-phase method       the corners and mismatch work
-                 overstates; ss_cold does not converge.
-C8     moderate  The comparator loses its latch state at sf, 1.32    The output latch of C14; the comparator bench ran   soak rows at the locked corners; the crossings
-                 V, 70 C and at ff_hot with wcs passives.            at both crossings with no wrong decision            are kept as rows with the corners work
-C9     moderate  Block benches bias the OTAs from an ideal 2 uA.     Not mended here; closed with the corners work       stability and ota benches (to come)
-C10    moderate  Cs1's input switch compresses by 2% at the          Transmission gate, 2 um NMOS and 2 um PMOS          own row cs1_sampling_gain, every corner
-                 -6 dBFS peak at ss_cold.
-C11    moderate  The settling bench overstates the charge error      Not mended here; closed with the corners work       settling bench (to come)
-                 and reads before the loops settle.
-C12    low       OTA1's gain falls to about 42 dB at +-0.18 V a      Not mended here; closed with the corners work       ota bench (to come)
-                 side at ff_hot.
-C13    low       OTA2 is OTA1's cell at a quarter of the current.    Not mended here; closed with the corners work       stability (to come)
+C6     serious   VCMI is loaded by the coupling capacitors'          Ladder at 2 uA (75 kOhm behind VCMI) and a wait of  own row vcmi_wait_error on the refgen bench,
+                 precharge, relaxing with about 22 us at ss_cold.    1024 clocks before the search; enable to done       which carries Cc from VDD, every corner;
+                                                                     1280.7 us                                           calibration note
+C7     moderate  The noise row at ff_hot (62.0 uV) is mostly gate    Cs1, Cd1, Ci1, Cr, trim and Cc scaled by 1.25; the  noise, every corner (54.4 uV at ff_hot); noise
+                 leakage shot noise that the held-phase method       bench closes both OTAs at DC, sets its nodes and    note
+                 overstates; ss_cold does not converge.              refers the input through the high-pass
+C8     moderate  The comparator loses its latch state at sf, 1.32    The output latch of C14                             own rows crossed_soak_* in
+                 V, 70 C and at ff_hot with wcs passives.                                                                signoff/honsa_crossings.toml at both
+                                                                                                                         crossings; soak at ten crossings (corner note)
+C9     moderate  Block benches bias the OTAs from an ideal 2 uA.     The ota and stability benches take their bias from  ota1/ota2 phase margins, own row
+                                                                     the bias cell and their levels from refgen          ota1_swing_gain, every corner
+C10    moderate  Cs1's input switch compresses by 2% at the -6 dBFS  Transmission gate, 2.5 um NMOS and 2.5 um PMOS for  own row cs1_sampling_gain, every corner
+                 peak at ss_cold.                                    the 0.5 pF Cs1
+C11    moderate  The settling bench overstates the charge error and  The bench reads the charge left on Cs1, Cd1, the    settling bench at the four corners (0.87% left at
+                 reads before the loops settle.                      trim and Cr after 25 clocks; OTA1 at 22 uA tail     ss_cold, design failures section 19)
+                                                                     and 12 uA branches for the 0.3 pC of the scaled
+                                                                     capacitors
+C12    low       OTA1's gain falls to about 42 dB at +-0.18 V a      vcn from a copy of the cascode on an rppd           own row ota1_swing_gain, every corner (53.1 dB
+                 side at ff_hot.                                     resistor, so the fold node tracks the sink's need   at ss_hot)
+                                                                     (0.19 to 0.28 V)
+C13    low       OTA2 is OTA1's cell at a quarter of the current.    Own cell ota2: 22.5 um input pair from its noise    ota2_phase_margin and ota2_cm_phase_margin,
+                                                                     weight, no degeneration, its own bias branches      every corner; ota bench
 C14    serious   The SR latch parks between the rails when one       The comparator decides as phase 2 ends and writes   own rows soak_wrong_decisions,
                  step spans the comparator's reset edge: six         bs into a latch open only while p1 is high, so      soak_unsettled_outputs and soak_decision_time,
                  mid-rail bits in 2048 clocks.                       its inputs never move while it holds                every corner; 3000 decisions at every corner

@@ -222,3 +222,24 @@ final level at ss_cold when the search would start, and 2.4 mV after 1024
 clocks, against 0.1 mV. The ladder now draws 2 uA, with half the
 resistance behind VCMI, and the wait is 1024 clocks: VCMI is 8.6 uV from
 its final level at ss_cold (calibration note, section 2).
+
+19. Charge left behind after the capacitors grew
+------------------------------------------------
+
+The first integrator's capacitors were scaled by 1.25 for the noise row, so
+the worst phase-2 step (the -6 dBFS peak against the opposite bit) moves
+0.3 pC a side instead of 0.24 pC. With OTA1's currents unchanged the
+settling bench left 2.0% of it on Cs1, Cd1, the trim and Cr at the end of
+phase 2 at ss_cold (0.16% at tt), where the same bench on the unscaled
+circuit left 0.50%. The phase-2 slew current is the output branch current,
+so OTA1's branches went from 10 to 12 uA and its tail from 18 to 22 uA, with
+every mirror scaled at its old density. The bench now leaves 0.87% at
+ss_cold, 0.41% at ss_hot, 0.045% at tt and 0.002% at ff_hot, for 8 uA more
+at tt (ota bench: 49.7 uA for OTA1).
+
+OTA2 leaves more of its own phase-2 charge at ss_cold (5.1% at the worst
+step of x1, against 7.9% for the OTA1 cell that it replaced, from a copy of
+the settling bench around the second integrator). It is slew-limited at
+1.7 uA a side. An error of the second integrator reaches the input divided
+by the first integrator's gain, which is large in band, so the current was
+not raised; the conversion row at every corner judges the loop with it.
