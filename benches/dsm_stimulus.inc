@@ -70,7 +70,8 @@ vtrim5    trim5 0 {vdd}
 * At ss_cold Newton, gmin and source stepping all fail from ngspice's own
 * start and the run would begin from a transient operating point. Nodesets
 * on the bias cell, both OTAs' bias nodes and the reference taps, as in the
-* offset bench, with more than the default 100 iterations, reach it directly.
+* offset bench, with more than the default 100 iterations (itl1 and, for
+* gmin stepping, itl2), reach it directly.
 .nodeset v(xdut.xbias.ngate)=0.3 v(xdut.xbias.drain2)=0.34 v(xdut.xbias.source)=0.05
 .nodeset v(xdut.xbias.ncas)=0.61 v(xdut.xbias.pgate)={vdd - 0.52} v(xdut.xbias.kick)=0
 .nodeset v(xdut.xbias.drain9)=0.29 v(xdut.xbias.drain10)=0.3
@@ -78,4 +79,4 @@ vtrim5    trim5 0 {vdd}
 .nodeset v(xdut.xota1.vcn)=0.53 v(xdut.xota1.vcp)={vdd - 0.69} v(xdut.xota1.tail)=0.63
 .nodeset v(xdut.xota2.vcn)=0.49 v(xdut.xota2.vcp)={vdd - 0.6} v(xdut.xota2.tail)=0.59
 .nodeset v(xdut.vcmi)=0.3 v(xdut.vcmd)=0.5 v(xdut.vtp)=0.533 v(xdut.vtn)=0.467 v(xdut.vcmo)=0.55
-.option itl1=500
+.option itl1=500 itl2=500

@@ -115,8 +115,10 @@ scm1      cm1  cmfb1 hold 0 bench_switch
 
 * From these nodesets plain Newton needs more than ngspice's 100 iterations
 * at ss_cold; with the limit at 100, gmin and source stepping then failed in
-* 3 of 30 samples, and at 500 none fell back.
-.option itl1=500
+* 3 of 30 samples, and at 500 none fell back. With the OTA1 of 22 uA, one
+* sample at ss_cold still failed gmin stepping at its own limit of 100
+* iterations a step (itl2); at 500 it completes.
+.option itl1=500 itl2=500
 .tran 20n {tlast + 10n}
 .meas tran x1p_first find v(x1_p) at={tfirst}
 .meas tran x1n_first find v(x1_n) at={tfirst}

@@ -86,8 +86,10 @@ vtrim5    trim5 0 {vdd}
 * start, and the run falls back to a transient one. Nodesets on the bias
 * cell, both OTAs' bias nodes and the cmfb nodes, halfway between the tt and
 * ss_cold levels, let Newton find it at every corner, given more than its
-* default 100 iterations. The nodes that only capacitors reach are held by
-* .ic, and the loops settle within the 25 clocks before the step.
+* default 100 iterations. At ss with the high supply or bcs passives gmin
+* stepping is still needed, and completes with 500 iterations a step. The
+* nodes that only capacitors reach are held by .ic, and the loops settle
+* within the 25 clocks before the step.
 .nodeset v(xbias.ngate)=0.3   v(xbias.drain2)=0.34  v(xbias.source)=0.05 v(xbias.ncas)=0.61
 .nodeset v(xbias.pgate)={vdd - 0.52} v(xbias.kick)=0  v(xbias.drain9)=0.29 v(xbias.drain10)=0.3
 .nodeset v(ibias1)={vdd - 0.58} v(ibias2)={vdd - 0.46} v(vbn1)=0.38 v(vbn2)=0.26
@@ -97,7 +99,7 @@ vtrim5    trim5 0 {vdd}
 .ic v(vg_p)=0.3 v(vg_n)=0.3 v(vg2_p)=0.3 v(vg2_n)=0.3
 .ic v(x1_p)=0.55 v(x1_n)=0.55 v(x2_p)=0.55 v(x2_n)=0.55 v(xin_p)=0.3 v(xin_n)=0.3
 .ic v(cmfb1)=0.37 v(cmfb2)=0.25
-.option itl1=500
+.option itl1=500 itl2=500
 
 * ------------------------------------------------------------------------------
 * Charge moved and charge left

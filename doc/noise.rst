@@ -50,20 +50,22 @@ it each, the trim 14.3 % and Cr 0.5 %.
 
 The following table gives the row at each corner. Every figure comes from
 the noise bench on the schematic, run on 2026-12-21 with
-``signoff sim signoff/honsa.toml noise --corner CORNER``.
+``signoff sim signoff/honsa.toml noise --corner CORNER``, with OTA1 at 22 uA
+of tail current.
 
 =========  ===========  ============  =========  ============
 Corner     Circuit      kT/C          Total      Margin
 =========  ===========  ============  =========  ============
-tt         40.27 uV     27.01 uV      48.49 uV   11.51 uV
-ss_cold    37.91 uV     25.29 uV      45.57 uV   14.43 uV
-ss_hot     43.67 uV     28.88 uV      52.36 uV   7.64 uV
-ff_hot     49.17 uV     28.88 uV      57.03 uV   2.97 uV
+tt         38.39 uV     27.01 uV      46.94 uV   13.06 uV
+ss_cold    35.67 uV     25.29 uV      43.73 uV   16.27 uV
+ss_hot     41.04 uV     28.88 uV      50.19 uV   9.81 uV
+ff_hot     46.03 uV     28.88 uV      54.34 uV   5.66 uV
 =========  ===========  ============  =========  ============
 
-The row is met at every corner. At ff_hot the margin is 2.97 uV, just short
-of the 3 uV aimed at, because the high-pass referral adds 1.75 uV to the
-circuit part there.
+The row is met at every corner with at least 5.66 uV of margin. With OTA1
+at its earlier 18 uA the same bench read 57.03 uV at ff_hot (2.97 uV of
+margin); the larger tail current lowers the channel thermal noise of the
+input pair and the weight of the fold-side devices against its gm.
 
 3. Contributions
 ----------------
@@ -73,7 +75,7 @@ ngspice integrates each device's input-referred noise over the band in the
 ``noise2`` plot. The bench writes that plot to ``noise_summary.txt``, and
 ``python3 -m honsa.noise --breakdown FOLDER`` groups it. These integrals are
 referred through Cd1 only, before the high-pass referral, so they add up
-to 38.91 uV at tt and 47.42 uV at ff_hot.
+to 37.08 uV at tt and 44.38 uV at ff_hot.
 
 The following table gives the contributions by device, from the noise
 bench at tt and ff_hot on 2026-12-21. Pairs are summed in power.
@@ -81,13 +83,13 @@ bench at tt and ff_hot on 2026-12-21. Pairs are summed in power.
 ==============================  ==========  ==========
 Devices                         tt          ff_hot
 ==============================  ==========  ==========
-OTA1 input pair (xm1, xm2)      31.76 uV    40.09 uV
-OTA1 PMOS sources (xm7, xm8)    15.38 uV    16.27 uV
-OTA1 degeneration (xr3, xr4)    12.00 uV    12.11 uV
-OTA1 fold sinks (xm3, xm4)      9.53 uV     9.79 uV
-Summing-node switches           4.03 uV     10.42 uV
-OTA1 NMOS cascodes (xm5, xm6)   2.87 uV     4.10 uV
-OTA1 PMOS cascodes (xm9, xm10)  1.98 uV     1.58 uV
+OTA1 input pair (xm1, xm2)      30.93 uV    37.88 uV
+OTA1 PMOS sources (xm7, xm8)    13.84 uV    14.46 uV
+OTA1 degeneration (xr3, xr4)    11.01 uV    11.09 uV
+OTA1 fold sinks (xm3, xm4)      8.72 uV     8.93 uV
+Summing-node switches           4.03 uV     10.43 uV
+OTA1 PMOS cascodes (xm9, xm10)  2.11 uV     1.78 uV
+OTA1 NMOS cascodes (xm5, xm6)   1.85 uV     2.24 uV
 Everything else                 2.28 uV     2.41 uV
 ==============================  ==========  ==========
 
@@ -104,16 +106,16 @@ powers of the mechanisms add up to about 102 % of the total.
 =====================  =====================  =====================
 Mechanism              tt                     ff_hot
 =====================  =====================  =====================
-Channel thermal        24.15 uV (38.5 %)      25.55 uV (29.0 %)
-Flicker                23.09 uV (35.2 %)      25.11 uV (28.0 %)
-Induced gate           13.31 uV (11.7 %)      13.65 uV (8.3 %)
-Resistors              12.15 uV (9.8 %)       12.26 uV (6.7 %)
-Gate-leakage shot      10.54 uV (7.3 %)       26.17 uV (30.5 %)
+Flicker                22.62 uV (37.2 %)      24.42 uV (30.3 %)
+Channel thermal        22.24 uV (36.0 %)      23.21 uV (27.4 %)
+Induced gate           11.99 uV (10.5 %)      12.31 uV (7.7 %)
+Gate-leakage shot      11.63 uV (9.8 %)       24.63 uV (30.8 %)
+Resistors              11.15 uV (9.0 %)       11.23 uV (6.4 %)
 Junction shot          0.06 uV                0.38 uV
 =====================  =====================  =====================
 
-The input pair alone gives at ff_hot 22.55 uV of flicker, 20.44 uV of
-channel thermal, 24.15 uV of gate-leakage shot and 11.78 uV of induced gate
+The input pair alone gives at ff_hot 22.51 uV of flicker, 18.56 uV of
+channel thermal, 22.47 uV of gate-leakage shot and 10.73 uV of induced gate
 noise. The summing-node switches give 10.07 uV of gate-leakage shot there,
 against 2.71 uV at tt. Gate leakage grows with the thinner oxide of the ff
 corner and with temperature, so it sets the worst corner.
@@ -137,11 +139,11 @@ replace the row, which stays judged by the specification's method.
 ===============================================  ==========  ==========
 Figure                                           tt          ff_hot
 ===============================================  ==========  ==========
-Summing-node shot noise, held phase              10.53 uV    26.16 uV
-Same, weighted as clocked                        0.33 uV     0.81 uV
-Circuit part, held phase                         38.91 uV    47.42 uV
-Circuit part with the current weighted clocked   37.46 uV    39.55 uV
+Summing-node shot noise, held phase              11.63 uV    24.62 uV
+Same, weighted as clocked                        0.36 uV     0.76 uV
+Circuit part, held phase                         37.08 uV    44.38 uV
+Circuit part with the current weighted clocked   35.21 uV    36.93 uV
 ===============================================  ==========  ==========
 
 With the high-pass referral and kT/C added as in section 2, the clocked
-weighting would give about 47.3 uV at tt and 50.2 uV at ff_hot.
+weighting would give about 45.4 uV at tt and 48.0 uV at ff_hot.
