@@ -26,7 +26,7 @@ xmnr   vcp   vbn   nrep  vss   sg13_lv_nmos w=1.89u l=4u ng=1 as=0.643p ad=0.643
 xrrep  nrep  vss   vss  rppd w=0.5u l=154u b=0                                                           $ 80k, 23 of the sink resistor
 xmncr  vcn   vcn   fcas  vss   sg13_lv_nmos w=1.23u l=0.5u ng=1 as=0.418p ad=0.418p ps=3.14u pd=3.14u   $ half a cascode finger, 1/24 of xm5
 xrcas  fcas  vss   vss  rppd w=0.5u l=820u b=0                                                           $ 430k, fold node 0.19 V (ota bench, ss_cold) to 0.28 V (ff_hot)
-xmpcd  vcp   vcp   vdd   vdd   sg13_lv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u     $ weak diode, room for the PMOS cascode at 1.08 V, 70 C and high current
+xmpcd  vcp   vcp   vdd   vdd   sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ weak diode, PMOS cascode room at 1.08 V and heat against source Vds at ss_cold
 
 * ------------------------------------------------------------------------------
 * Input pair and tail
