@@ -116,22 +116,17 @@ rtrim5    trim5_src trim5 1k
 * ------------------------------------------------------------------------------
 * Defined start
 * ------------------------------------------------------------------------------
-* Nodesets on the bias cell and both OTAs' bias nodes, as in the offset
-* bench, let Newton find the true operating point at every corner; held
-* there by .ic instead, the bias of the 22 uA OTA1 was still settling when
-* the trim levels were read, and the carry at ss_cold read 0.16 mV. The
-* integrator outputs are held near their common mode, so that no large step
-* reaches VCMI through the reset switches once the transient starts. The
-* clocks then rest in phase 1 for tpre. Until the release, a
+* The operating point holds the beta multiplier near its bias, since it does
+* not converge at ss_cold otherwise, and the integrator outputs near their
+* common mode, so that no large step reaches VCMI through the reset switches
+* once the transient starts. The clocks then rest in phase 1 for tpre, long
+* enough for the bias and the OTA bias nodes to settle. Until the release, a
 * current into each cmfb node closes the common-mode loop at DC on the
 * switched-capacitor CMFB's own target (x1 - cmfb = vcmo - vbn), so the loops
 * start wherever the corner puts them; it is zero afterwards.
 bcm1      0 cmfb1 i = time < trel ? 1m*(v(vbn1) + 0.5*(v(x1_p) + v(x1_n)) - v(vcmo) - v(cmfb1)) : 0
 bcm2      0 cmfb2 i = time < trel ? 1m*(v(vbn2) + 0.5*(v(x2_p) + v(x2_n)) - v(vcmo) - v(cmfb2)) : 0
-.nodeset v(xbias.ngate)=0.3 v(xbias.pgate)={vdd - 0.53} v(xbias.ncas)=0.66
-.nodeset v(ibias1)=0.5 v(vbn1)=0.39 v(xota1.vcn)=0.53 v(xota1.vcp)={vdd - 0.69} v(xota1.tail)=0.63
-.nodeset v(ibias2)={vdd - 0.46} v(vbn2)=0.26 v(xota2.vcn)=0.49 v(xota2.vcp)={vdd - 0.6} v(xota2.tail)=0.59
-.option itl1=500 itl2=500
+.ic v(xbias.ngate)=0.3 v(xbias.pgate)={vdd - 0.54}
 .ic v(x1_p)=0.52 v(x1_n)=0.52 v(x2_p)=0.52 v(x2_n)=0.52
 .nodeset v(vcmi)=0.3 v(vcmd)=0.5 v(vtp)=0.532 v(vtn)=0.468 v(vcmo)=0.5525
 .nodeset v(xin_p)=0.3 v(xin_n)=0.3 v(cmfb1)=0.36 v(cmfb2)=0.24

@@ -44,7 +44,9 @@ ff_hot_wcs      ff       1.32 V  70 C         wcs
 The following table gives, for each block, the figure that sets its
 margin, its worst crossing and that margin. Every figure comes from
 ``signoff sim benches/crossings.toml BENCH`` on the schematic, run on
-2026-12-21 on the committed circuit, at all ten crossings.
+2026-12-21 at all ten crossings on the committed circuit. The comparator,
+clkgen and soak runs were made before the first integrator and the OTAs
+changed, which those benches do not hold.
 
 ================  =============  ==================================  ============  ============  ==================
 Block             Bench          Figure                              Worst         Crossing      Margin
@@ -54,31 +56,53 @@ comparator        comparator     decision delay                      5.10 ns    
 comparator        soak           wrong decisions, 200                0             every one     none allowed
 comparator        soak           decision time                       13.76 ns      ss_hot_bcs    1.24 ns to 15 ns
 clkgen            clkgen         smallest gap between phases         1.69 ns       ss_cold_bcs   no overlap
-bias              startup        settling to 1% after enable         0.553 us      ff_hot_wcs    39.4 us to 40 us
-ota, cmfb         ota            OTA1 gain at +-0.18 V a side        50.51 dB      ss_hot_bcs    0.51 dB to 50 dB
-ota, cmfb         stability      OTA1 phase margin                   69.00 deg     ss_cold_bcs   9.00 deg to 60 deg
-ota, cmfb         stability      OTA1 common-mode phase margin       97.33 deg     ss_cold_high  52.3 deg to 45 deg
+bias              startup        settling to 1% after enable         0.558 us      ff_hot_wcs    39.4 us to 40 us
+ota, cmfb         ota            OTA1 gain at +-0.18 V a side        52.61 dB      ss_hot_bcs    2.61 dB to 50 dB
+ota, cmfb         stability      OTA1 phase margin                   68.69 deg     ss_cold_bcs   8.69 deg to 60 deg
+ota, cmfb         stability      OTA1 common-mode phase margin       98.29 deg     ss_cold_high  53.3 deg to 45 deg
 ota2, cmfb        stability      OTA2 phase margin                   73.06 deg     ss_hot_bcs    13.1 deg to 60 deg
-ota2, cmfb        stability      OTA2 common-mode phase margin       84.04 deg     ss_cold_bcs   39.0 deg to 45 deg
-integ1_core       switches       Cd1 residue                         0.050 mV      ss_cold_bcs   0.35 mV to 0.4 mV
-integ2            switches       Cd2 residue                         0.108 mV      ss_cold_bcs   0.29 mV to 0.4 mV
-integ1_core       switches       trim carry, codes 31 to 32          0.417 mV      sf_cold_low   0.087 mV to 0.33 mV
-integ1_core       switches       trim range above code 32            20.78 mV      ss_cold_high  0.78 mV to 20 mV
-integ1_core       switches       Cs1 sampling gain error             0.021 %       ss_cold_bcs   0.079 % to 0.1 %
-integ1_core, ota  noise          input-referred noise                53.79 uV      ff_hot_low    6.21 uV to 60 uV
-integ1_core, ota  settling       charge left at the worst step       SETTLE        CR6           no limit
+ota2, cmfb        stability      OTA2 common-mode phase margin       84.05 deg     ss_cold_bcs   39.0 deg to 45 deg
+integ1_core       switches       Cd1 residue                         0.048 mV      ss_cold_bcs   0.35 mV to 0.4 mV
+integ2            switches       Cd2 residue                         0.107 mV      ss_cold_bcs   0.29 mV to 0.4 mV
+integ1_core       switches       trim carry, codes 31 to 32          0.600 mV      ss_cold_high  0.27 mV to 0.33 mV
+integ1_core       switches       trim range above code 32            20.71 mV      ss_cold_high  0.71 mV to 20 mV
+integ1_core       switches       Cs1 sampling gain error             0.018 %       ss_cold_bcs   0.082 % to 0.1 %
+integ1_core, ota  noise          input-referred noise                54.63 uV      ff_hot_low    5.37 uV to 60 uV
+integ1_core, ota  settling       charge left at the worst step       0.248 %       ss_cold_high  no limit
 refgen            refgen         VCMI after the calibration wait     0.005 mV      ss_cold_high  0.095 mV to 0.1 mV
 ================  =============  ==================================  ============  ============  ==================
 
-Two crossings missed a row before the design was mended:
+One block missed a row at two crossings, and a bench failed at two others;
+both were mended:
 
-- OTA1's gain at +-0.18 V a side was 49.27 dB at ss_hot_bcs and 49.66 dB
-  at ff_hot_low, against 50 dB. At 1.08 V, 70 C and a bias current up to
-  2.7 uA, the PMOS cascode ran short of room under the 0.73 V output. The
-  vcp diode of OTA1 was widened from 0.77 um to 1.2 um, which raises vcp
-  and gives the PMOS cascode about 30 mV more. The swing gain is now
-  50.51 dB and 50.95 dB there (ota bench), 53.05 dB at ss_hot and 58.38 dB
-  at ss_cold. Both crossings are kept as the row crossed_ota1_swing_gain.
+- OTA1's gain at +-0.18 V a side was 49.27 dB at ss_hot_bcs and 49.66 dB at
+  ff_hot_low, against the 50 dB of the row ota1_swing_gain, which held at
+  the locked corners (53.1 dB at ss_hot). At 1.08 V, 70 C and a bias current
+  up to 2.7 uA, the PMOS cascode ran short of room under the 0.73 V output.
+  Widening the vcp diode of OTA1 from 0.77 um raises vcp and gives the
+  cascode that room, but takes it from the PMOS sources at the cold corners
+  of the same supply, where the trim carry of the switches bench fell below
+  its 0.33 mV. The third attempt kept the 0.77 um diode and halved the
+  density of OTA1's PMOS unit (3.45u/8u for 0.5 uA instead of 1.725u/8u),
+  so that the sources need less room at every corner (design failures, 20).
+  The attempts, with the ota and switches benches:
+
+  ==================  =================  =================  ==================  ==================
+  Change              Gain, ss_hot_bcs   Gain, ff_hot_low   Carry, ss_cold      Carry, sf_cold_low
+  ==================  =================  =================  ==================  ==================
+  none (0.77 um)      49.27 dB           49.66 dB           0.64 mV             0.42 mV
+  diode 1 um          50.11 dB           50.53 dB           0.53 mV (variant)   0.26 mV (variant)
+  diode 1.2 um        50.51 dB           50.95 dB           0.16 mV             not run
+  unit 3.45u/8u       52.61 dB           53.45 dB           0.62 mV             0.64 mV
+  ==================  =================  =================  ==================  ==================
+
+  The carry figures marked as a variant come from a copy of the switches
+  bench that started the bias from nodesets instead of holding it with .ic;
+  that copy was dropped because its operating point at ss_cold_bcs left
+  OTA1's common mode free to run to the rail.
+
+  The row crossed_ota1_swing_gain in ``signoff/honsa_crossings.toml`` keeps
+  the two crossings in CI.
 - The settling bench found no operating point at ss_cold_high and
   ss_cold_bcs (gmin and source stepping failed). The circuit was sound;
   gmin stepping needed more than ngspice's 100 iterations a step. With

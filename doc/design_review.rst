@@ -92,9 +92,9 @@ C11    moderate  The settling bench overstates the charge error and  The bench r
                  reads before the loops settle.                      trim and Cr after 25 clocks; OTA1 at 22 uA tail     ss_cold, design failures section 19)
                                                                      and 12 uA branches for the 0.3 pC of the scaled
                                                                      capacitors
-C12    low       OTA1's gain falls to about 42 dB at +-0.18 V a      vcn from a copy of the cascode on an rppd           own row ota1_swing_gain, every corner (53.1 dB
-                 side at ff_hot.                                     resistor, so the fold node tracks the sink's need   at ss_hot)
-                                                                     (0.19 to 0.28 V)
+C12    low       OTA1's gain falls to about 42 dB at +-0.18 V a      vcn from a copy of the cascode on an rppd           own row ota1_swing_gain, every corner (54.5 dB
+                 side at ff_hot.                                     resistor, so the fold node tracks the sink's need   at ss_hot); crossed_ota1_swing_gain
+                                                                     (0.19 to 0.28 V)                                    (52.6 dB at ss_hot_bcs)
 C13    low       OTA2 is OTA1's cell at a quarter of the current.    Own cell ota2: 22.5 um input pair from its noise    ota2_phase_margin and ota2_cm_phase_margin,
                                                                      weight, no degeneration, its own bias branches      every corner; ota bench
 C14    serious   The SR latch parks between the rails when one       The comparator decides as phase 2 ends and writes   own rows soak_wrong_decisions,

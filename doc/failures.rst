@@ -234,8 +234,8 @@ phase 2 at ss_cold (0.16% at tt), where the same bench on the unscaled
 circuit left 0.50%. The phase-2 slew current is the output branch current,
 so OTA1's branches went from 10 to 12 uA and its tail from 18 to 22 uA, with
 every mirror scaled at its old density. The bench now leaves 0.87% at
-ss_cold, 0.41% at ss_hot, 0.045% at tt and 0.002% at ff_hot, for 8 uA more
-at tt (ota bench: 49.7 uA for OTA1).
+ss_cold, 0.41% at ss_hot, 0.043% at tt and 0.002% at ff_hot, for 8 uA more
+at tt (ota bench: 49.9 uA for OTA1, with the PMOS unit of section 20).
 
 OTA2 leaves more of its own phase-2 charge at ss_cold (5.1% at the worst
 step of x1, against 7.9% for the OTA1 cell that it replaced, from a copy of
@@ -243,3 +243,25 @@ the settling bench around the second integrator). It is slew-limited at
 1.7 uA a side. An error of the second integrator reaches the input divided
 by the first integrator's gain, which is large in band, so the current was
 not raised; the conversion row at every corner judges the loop with it.
+
+20. OTA1's gain at swing at the hot crossings of low supply
+-----------------------------------------------------------
+
+At ss and ff with bcs passives, 1.08 V and 70 C, the bias cell gives OTA1
+2.7 uA instead of 2 uA, and with the outputs at +-0.18 V a side OTA1's gain
+fell to 49.27 dB (ss_hot_bcs) and 49.66 dB (ff_hot_low) against 50 dB. At
+ss_hot_bcs the PMOS source xm8 needed 0.268 V and its cascode xm10 0.149 V
+(the model's saturation voltages at 15.8 uA) between the 0.718 V output and
+the 1.08 V supply, 0.362 V in all; the cascode was left 0.078 V.
+
+Two wider vcp diodes (1 um and 1.2 um against 0.77 um) moved the split
+toward the cascode and met the gain, but the sources lost their room at the
+cold corners of the same supply, where the switches bench's trim carry fell
+below 0.33 mV (corner note, section 2). The third attempt lowered what the
+sources need instead: OTA1's PMOS unit went from 1.725u/8u to 3.45u/8u for
+0.5 uA, every mirror on ibias at the new density, so the sources run at
+gm/ID 10 instead of 8 and need 0.212 V at ss_hot_bcs. The 0.77 um diode
+stays. The ota bench at all fourteen corners gives 52.61 dB at ss_hot_bcs
+and 53.45 dB at ff_hot_low, and the switches bench a trim carry of at least
+0.60 mV. The sources' higher gm raised the noise at ff_hot from 54.43 to
+55.14 uV (noise bench, fourteen corners).

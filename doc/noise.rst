@@ -50,22 +50,25 @@ it each, the trim 14.3 % and Cr 0.5 %.
 
 The following table gives the row at each corner. Every figure comes from
 the noise bench on the schematic, run on 2026-12-21 with
-``signoff sim signoff/honsa.toml noise --corner CORNER``, with OTA1 at 22 uA
-of tail current.
+``signoff sim signoff/honsa.toml noise``, with OTA1 at 22 uA of tail current
+and its PMOS sources at gm/ID 10.
 
 =========  ===========  ============  =========  ============
 Corner     Circuit      kT/C          Total      Margin
 =========  ===========  ============  =========  ============
-tt         38.39 uV     27.01 uV      46.94 uV   13.06 uV
-ss_cold    35.67 uV     25.29 uV      43.73 uV   16.27 uV
-ss_hot     41.04 uV     28.88 uV      50.19 uV   9.81 uV
-ff_hot     46.03 uV     28.88 uV      54.34 uV   5.66 uV
+tt         39.12 uV     27.01 uV      47.54 uV   12.46 uV
+ss_cold    36.41 uV     25.29 uV      44.33 uV   15.67 uV
+ss_hot     41.84 uV     28.88 uV      50.84 uV   9.16 uV
+ff_hot     46.97 uV     28.88 uV      55.14 uV   4.86 uV
 =========  ===========  ============  =========  ============
 
-The row is met at every corner with at least 5.66 uV of margin. With OTA1
+The row is met at every corner with at least 4.86 uV of margin. With OTA1
 at its earlier 18 uA the same bench read 57.03 uV at ff_hot (2.97 uV of
 margin); the larger tail current lowers the channel thermal noise of the
-input pair and the weight of the fold-side devices against its gm.
+input pair and the weight of the fold-side devices against its gm. With the
+PMOS sources at their earlier gm/ID of 8 it read 54.43 uV at ff_hot; their
+lower density, which gives OTA1 its gain at swing at the hot crossings of
+low supply (design failures, 20), costs 0.71 uV there.
 
 3. Contributions
 ----------------
@@ -75,7 +78,7 @@ ngspice integrates each device's input-referred noise over the band in the
 ``noise2`` plot. The bench writes that plot to ``noise_summary.txt``, and
 ``python3 -m honsa.noise --breakdown FOLDER`` groups it. These integrals are
 referred through Cd1 only, before the high-pass referral, so they add up
-to 37.08 uV at tt and 44.38 uV at ff_hot.
+to 37.78 uV at tt and 45.29 uV at ff_hot.
 
 The following table gives the contributions by device, from the noise
 bench at tt and ff_hot on 2026-12-21. Pairs are summed in power.
@@ -83,13 +86,13 @@ bench at tt and ff_hot on 2026-12-21. Pairs are summed in power.
 ==============================  ==========  ==========
 Devices                         tt          ff_hot
 ==============================  ==========  ==========
-OTA1 input pair (xm1, xm2)      30.93 uV    37.88 uV
-OTA1 PMOS sources (xm7, xm8)    13.84 uV    14.46 uV
-OTA1 degeneration (xr3, xr4)    11.01 uV    11.09 uV
-OTA1 fold sinks (xm3, xm4)      8.72 uV     8.93 uV
-Summing-node switches           4.03 uV     10.43 uV
-OTA1 PMOS cascodes (xm9, xm10)  2.11 uV     1.78 uV
-OTA1 NMOS cascodes (xm5, xm6)   1.85 uV     2.24 uV
+OTA1 input pair (xm1, xm2)      30.96 uV    38.29 uV
+OTA1 PMOS sources (xm7, xm8)    15.68 uV    16.20 uV
+OTA1 degeneration (xr3, xr4)    11.04 uV    11.11 uV
+OTA1 fold sinks (xm3, xm4)      8.70 uV     8.90 uV
+Summing-node switches           4.02 uV     10.41 uV
+OTA1 NMOS cascodes (xm5, xm6)   1.97 uV     2.35 uV
+OTA1 PMOS cascodes (xm9, xm10)  0.26 uV     0.21 uV
 Everything else                 2.28 uV     2.41 uV
 ==============================  ==========  ==========
 
@@ -106,18 +109,18 @@ powers of the mechanisms add up to about 102 % of the total.
 =====================  =====================  =====================
 Mechanism              tt                     ff_hot
 =====================  =====================  =====================
-Flicker                22.62 uV (37.2 %)      24.42 uV (30.3 %)
-Channel thermal        22.24 uV (36.0 %)      23.21 uV (27.4 %)
-Induced gate           11.99 uV (10.5 %)      12.31 uV (7.7 %)
-Gate-leakage shot      11.63 uV (9.8 %)       24.63 uV (30.8 %)
-Resistors              11.15 uV (9.0 %)       11.23 uV (6.4 %)
+Flicker                22.50 uV (35.5 %)      24.23 uV (28.6 %)
+Channel thermal        23.06 uV (37.3 %)      24.08 uV (28.3 %)
+Induced gate           12.71 uV (11.3 %)      13.00 uV (8.2 %)
+Gate-leakage shot      11.79 uV (9.7 %)       25.30 uV (31.2 %)
+Resistors              11.18 uV (8.7 %)       11.25 uV (6.2 %)
 Junction shot          0.06 uV                0.38 uV
 =====================  =====================  =====================
 
-The input pair alone gives at ff_hot 22.51 uV of flicker, 18.56 uV of
-channel thermal, 22.47 uV of gate-leakage shot and 10.73 uV of induced gate
+The input pair alone gives at ff_hot 22.49 uV of flicker, 18.55 uV of
+channel thermal, 23.20 uV of gate-leakage shot and 10.72 uV of induced gate
 noise. The summing-node switches give 10.07 uV of gate-leakage shot there,
-against 2.71 uV at tt. Gate leakage grows with the thinner oxide of the ff
+against 2.73 uV at tt. Gate leakage grows with the thinner oxide of the ff
 corner and with temperature, so it sets the worst corner.
 
 4. Summing-node current in the clocked integrator (estimate)
@@ -139,11 +142,11 @@ replace the row, which stays judged by the specification's method.
 ===============================================  ==========  ==========
 Figure                                           tt          ff_hot
 ===============================================  ==========  ==========
-Summing-node shot noise, held phase              11.63 uV    24.62 uV
-Same, weighted as clocked                        0.36 uV     0.76 uV
-Circuit part, held phase                         37.08 uV    44.38 uV
-Circuit part with the current weighted clocked   35.21 uV    36.93 uV
+Summing-node shot noise, held phase              11.79 uV    25.29 uV
+Same, weighted as clocked                        0.37 uV     0.79 uV
+Circuit part, held phase                         37.78 uV    45.29 uV
+Circuit part with the current weighted clocked   35.90 uV    37.58 uV
 ===============================================  ==========  ==========
 
 With the high-pass referral and kT/C added as in section 2, the clocked
-weighting would give about 45.4 uV at tt and 48.0 uV at ff_hot.
+weighting would give about 46.0 uV at tt and 48.5 uV at ff_hot.

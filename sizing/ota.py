@@ -29,8 +29,8 @@ RHIGH_SQUARE = 1360.0
 # role: (kind, L um, gm/ID target, current per device)
 ROLES = {
     "input pair":       ("pmos", 0.7, 29.4, TAIL / 2),
-    "tail":             ("pmos", 8.0, 8, TAIL),
-    "top source":       ("pmos", 8.0, 8, BRANCH),
+    "tail":             ("pmos", 8.0, 10, TAIL),
+    "top source":       ("pmos", 8.0, 10, BRANCH),   # room for the cascode at 1.08 V, 70 C
     "pmos cascode":     ("pmos", 0.5, 20, BRANCH),
     "nmos cascode":     ("nmos", 0.5, 25, BRANCH),
     "fold sink":        ("nmos", 4.0, 18, BRANCH + TAIL / 2),

@@ -7,7 +7,9 @@
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-* The PMOS unit is 1.725u/8u for 0.5 uA of OTA1, drawn as 3.45 um fingers.
+* The PMOS unit is 3.45u/8u for 0.5 uA of OTA1, one 3.45 um finger: at this
+* density the sources' saturation voltage and the cascode's fit under the
+* 0.73 V output at 1.08 V and 70 C with bcs passives (design failures, 20).
 * Every PMOS mirror and NMOS sink uses the same finger width as its reference,
 * because the kit's model drifts with finger width; the half-finger replicas
 * are the exception, where a few millivolts do not matter.
@@ -18,15 +20,15 @@
 * is PTAT and free of the sheet-resistance corner, as are the degeneration drop
 * and the sink's saturation voltage that it must cover.
 
-xmpb   ibias ibias vdd   vdd   sg13_lv_pmos w=6.9u l=8u ng=2 as=2.346p ad=2.346p ps=14.48u pd=14.48u    $ diode, four 0.5 uA units
-xmpn   vbn   ibias vdd   vdd   sg13_lv_pmos w=1.725u l=8u ng=1 as=0.587p ad=0.587p ps=4.13u pd=4.13u   $ one unit into the vbn diode
-xmpc   vcn   ibias vdd   vdd   sg13_lv_pmos w=1.725u l=8u ng=1 as=0.587p ad=0.587p ps=4.13u pd=4.13u   $ one unit into the vcn replica
+xmpb   ibias ibias vdd   vdd   sg13_lv_pmos w=13.8u l=8u ng=4 as=4.692p ad=4.692p ps=28.28u pd=28.28u   $ diode, four 0.5 uA units
+xmpn   vbn   ibias vdd   vdd   sg13_lv_pmos w=3.45u l=8u ng=1 as=1.173p ad=1.173p ps=7.58u pd=7.58u     $ one unit into the vbn diode
+xmpc   vcn   ibias vdd   vdd   sg13_lv_pmos w=3.45u l=8u ng=1 as=1.173p ad=1.173p ps=7.58u pd=7.58u     $ one unit into the vcn replica
 xmnb   vbn   vbn   nrep  vss   sg13_lv_nmos w=1.89u l=4u ng=1 as=0.643p ad=0.643p ps=4.46u pd=4.46u    $ half a sink finger, 1/46
 xmnr   vcp   vbn   nrep  vss   sg13_lv_nmos w=1.89u l=4u ng=1 as=0.643p ad=0.643p ps=4.46u pd=4.46u    $ second replica, feeds the vcp diode
 xrrep  nrep  vss   vss  rppd w=0.5u l=154u b=0                                                           $ 80k, 23 of the sink resistor
 xmncr  vcn   vcn   fcas  vss   sg13_lv_nmos w=1.23u l=0.5u ng=1 as=0.418p ad=0.418p ps=3.14u pd=3.14u   $ half a cascode finger, 1/24 of xm5
 xrcas  fcas  vss   vss  rppd w=0.5u l=820u b=0                                                           $ 430k, fold node 0.19 V (ota bench, ss_cold) to 0.28 V (ff_hot)
-xmpcd  vcp   vcp   vdd   vdd   sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ weak diode, PMOS cascode room at 1.08 V and heat against source Vds at ss_cold
+xmpcd  vcp   vcp   vdd   vdd   sg13_lv_pmos w=0.77u l=8u ng=1 as=0.262p ad=0.262p ps=2.22u pd=2.22u    $ weak diode, top source Vds 0.26 V (ota bench, ss_hot)
 
 * ------------------------------------------------------------------------------
 * Input pair and tail
@@ -34,7 +36,7 @@ xmpcd  vcp   vcp   vdd   vdd   sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=
 * The pair is short and wide: deep weak inversion gives the most gm for the
 * least gate capacitance on the summing node, which weights all of OTA1's noise.
 
-xmt    tail  ibias vdd   vdd   sg13_lv_pmos w=75.9u l=8u ng=22 as=25.81p ad=25.81p ps=152.5u pd=152.5u  $ 44 units, gm for the linear part of the phase-2 settling
+xmt    tail  ibias vdd   vdd   sg13_lv_pmos w=151.8u l=8u ng=44 as=51.61p ad=51.61p ps=304.3u pd=304.3u $ 44 units, gm for the linear part of the phase-2 settling
 xm1    foldp inp   tail  tail  sg13_lv_pmos w=350u l=0.7u ng=140 as=119p ad=119p ps=700.7u pd=700.7u   $ gm/ID 29, noise against Cgs
 xm2    foldn inn   tail  tail  sg13_lv_pmos w=350u l=0.7u ng=140 as=119p ad=119p ps=700.7u pd=700.7u   $ gm/ID 29, noise against Cgs
 
@@ -53,8 +55,8 @@ xm6    outp  vcn   foldn vss   sg13_lv_nmos w=29.52u l=0.5u ng=12 as=10.04p ad=1
 * PMOS sources and cascodes
 * ------------------------------------------------------------------------------
 
-xm7    topn  ibias vdd   vdd   sg13_lv_pmos w=41.4u l=8u ng=12 as=14.08p ad=14.08p ps=83.48u pd=83.48u  $ 24 units, 12 uA of phase-2 slew, gm/ID 8 and long for noise
-xm8    topp  ibias vdd   vdd   sg13_lv_pmos w=41.4u l=8u ng=12 as=14.08p ad=14.08p ps=83.48u pd=83.48u  $ 24 units, 12 uA of phase-2 slew, gm/ID 8 and long for noise
+xm7    topn  ibias vdd   vdd   sg13_lv_pmos w=82.8u l=8u ng=24 as=28.15p ad=28.15p ps=166.3u pd=166.3u  $ 24 units, 12 uA of phase-2 slew, gm/ID 10 and long for noise
+xm8    topp  ibias vdd   vdd   sg13_lv_pmos w=82.8u l=8u ng=24 as=28.15p ad=28.15p ps=166.3u pd=166.3u  $ 24 units, 12 uA of phase-2 slew, gm/ID 10 and long for noise
 xm9    outn  vcp   topn  vdd   sg13_lv_pmos w=32.16u l=0.5u ng=12 as=10.93p ad=10.93p ps=65.0u pd=65.0u    $ gm/ID 20, low Vdsat for 1.08 V
 xm10   outp  vcp   topp  vdd   sg13_lv_pmos w=32.16u l=0.5u ng=12 as=10.93p ad=10.93p ps=65.0u pd=65.0u    $ gm/ID 20, low Vdsat for 1.08 V
 
