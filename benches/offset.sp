@@ -10,12 +10,18 @@
 * breakpoint of its source, so that no sample is interpolated between time
 * points. The trim step is read over 16 clocks in the switches bench, at
 * every corner, rather than in each mismatch sample.
+*
+* The window is clocks 8 to 16, four clocks after the hold ends. Against the
+* window of clocks 12 to 20, the 120 samples moved by at most 0.012 mV at tt
+* and ff_hot and 0.27 mV at ss_cold and ss_hot, and the row's worst figure
+* from -2.52 to -2.58 mV (ss_cold); the run costs a fifth less (simulation
+* cost note, section 4).
 
 .param tclk    = 156.25n
 .param a1      = 0.16
 .param trel    = {4*tclk + 10n}
-.param tfirst  = {12*tclk + 71.125n}
-.param tlast   = {20*tclk + 71.125n}
+.param tfirst  = {8*tclk + 71.125n}
+.param tlast   = {16*tclk + 71.125n}
 
 * ------------------------------------------------------------------------------
 * Blocks
@@ -98,11 +104,26 @@ vib2      ibias2 0 0.6                                           $ OTA2's bias d
 * used, because it ties the summing nodes to VCMI, which the cal switches load
 * with the coupling capacitors: the start-up charge would then drift VCMI
 * with a time constant of tens of microseconds through the window.
+*
+* With nodesets on the bias gates, OTA1's bias nodes and cmfb1 alone,
+* Newton's first attempt failed in every sample and gmin stepping found the
+* point, 1150 iterations and 3.7 s of a 22 s run. The bias cell's inner nodes,
+* OTA1's fold, source and top nodes and the clock generator's latches and
+* outputs, in the state that phase 1 at t = 0 gives them, now have nodesets
+* too, and Newton converges directly in under 100 iterations at every corner
+* (eight samples over the four corners, each with the same offset to 0.2 uV).
 .nodeset v(xbias.ngate)=0.3 v(xbias.pgate)={vdd - 0.53} v(xbias.ncas)=0.66 v(cmfb1)=0.38
-.nodeset v(ibias1)=0.5 v(vbn1)=0.39 v(xota1.vcn)=0.53 v(xota1.vcp)={vdd - 0.69} v(xota1.tail)=0.63
-.ic v(x1_p)=0.55 v(x1_n)=0.55 v(vg_p)=0.3 v(vg_n)=0.3
+.nodeset v(xbias.drain2)=0.32 v(xbias.source)=0.058 v(xbias.drain9)=0.28 v(xbias.drain10)=0.28
+.nodeset v(ibias1)={vdd - 0.48} v(vbn1)=0.37 v(xota1.vcn)=0.51 v(xota1.vcp)={vdd - 0.69} v(xota1.tail)={vdd - 0.58}
+.nodeset v(xota1.foldp)=0.21 v(xota1.foldn)=0.21 v(xota1.srcp)=0.085 v(xota1.srcn)=0.085 v(xota1.fcas)=0.2 v(xota1.nrep)=0.082
+.nodeset v(xota1.topp)={vdd - 0.25} v(xota1.topn)={vdd - 0.25} v(xcmfb1.topp)=0.548 v(xcmfb1.topn)=0.548 v(xcmfb1.bot)=0.37
+.nodeset v(p1)={vdd} v(p1b)=0 v(p1d)={vdd} v(p1db)=0 v(p1c)={vdd} v(xclk.m1)={vdd} v(xclk.r1)={vdd}
+.nodeset v(p2)=0 v(p2b)={vdd} v(p2d)=0 v(p2db)={vdd} v(p2c)=0 v(xclk.m2)=0 v(xclk.r2)=0
+.nodeset v(xclk.calb)=0 v(xclk.sc1)=0.04 v(xclk.sc2)={vdd - 0.04} v(xclk.sd1)=0.04 v(xclk.sd0)=0
+.nodeset v(dn1)=0 v(dn0)=0 v(dpb1)={vdd} v(dpb0)={vdd} v(clk)={vdd} v(rst)=0
 .nodeset v(vcmi)=0.3 v(vcmd)=0.5 v(vtp)=0.532 v(vtn)=0.468 v(vcmo)=0.5525
 .nodeset v(xin_p)=0.3 v(xin_n)=0.3
+.ic v(x1_p)=0.55 v(x1_n)=0.55 v(vg_p)=0.3 v(vg_n)=0.3
 
 vhold     hold 0 pwl(0 {vdd} {trel} {vdd} {trel + 1n} 0)
 vsum      sum  0 0.3

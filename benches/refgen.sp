@@ -140,9 +140,15 @@ xs16p outn  ph2b cmfbn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 xcl7  cmfbp 0    cap_cmim w=5.6u l=5.6u $ 0.05 pF per side
 xcl8  cmfbn 0    cap_cmim w=5.6u l=5.6u
 
+* Without a maximum step, ngspice holds every step to the print step. At
+* 10 ns, a sixteenth of a clock, the run costs half of what it did at 2 ns;
+* over the four corners vcmi_wait_error moved by at most 0.5 uV (0.0086 to
+* 0.0085 mV at ss_cold), but the ripple, spike and shift figures of the last
+* clocks moved by up to 0.74 mV (shift of VCMD at ss_cold), so they are
+* indications, not figures for the datasheet.
 .control
 save v(vcmi) v(vcmd) v(vcmo) v(vtp) v(vtn) i(vsrcp)
-tran 2n $&tcal uic
+tran 10n $&tcal uic
 
 * Static taps
 meas tran scmi    avg v(vcmi)  from=38u to=40u
@@ -180,7 +186,7 @@ end
 * Precharge from VDD
 alterparam xin_start = $&vdd_level
 reset
-tran 2n $&tend uic
+tran 10n $&tend uic
 
 * Precharge wait
 * Each tap is read at the same point of a clock at the end of the wait and at

@@ -83,14 +83,29 @@ bfix2  fx2    0 v = v(vbn2) + (0.5*(v(x2_p)+v(x2_n)) - v(vcmo))
 lfix2  fx2    f2c 1t
 
 * Switch-isolated plates (Cr and Cs2 bottoms in phase 2) float at DC, so every
-* node gets 1 Tohm to ground. At ss_cold the operating point still needs source
-* stepping, which it completes.
+* node gets 1 Tohm to ground.
+*
+* ngspice solves the operating point again before each of the 16 sweeps. With
+* nodesets on the bias cell's tt levels alone, every solve needed gmin stepping
+* and, at ss_cold, source stepping too: 100 to 130 s of a run at ss_cold. The
+* nodesets below are midway between the levels of the four corners in phase
+* 1, taken as offsets from VDD where those spread less; the bias cell's nodes
+* take their ss_cold levels, since the beta multiplier's start is the one that
+* Newton misses there from the midway levels. From them Newton converges
+* directly at every corner, and a run takes about 5 s. The phase margins moved
+* by at most 0.054 deg (ota1_phase_margin at ss_cold, 69.53 to 69.48 deg).
 .option rshunt=1e12
 .nodeset v(vrefp)=0.9 v(vrefn)=0.1 v(vcmi)=0.3 v(vcmd)=0.5 v(vtp)=0.532 v(vtn)=0.468 v(vcmo)=0.55
-.nodeset v(xbias.ngate)=0.27 v(xbias.pgate)=0.69 v(xbias.ncas)=0.55 v(xbias.source)=0.056
-.nodeset v(xbias.drain2)=0.32 v(xbias.kick)=0.003 v(xbias.drain9)=0.27 v(xbias.drain10)=0.28
-.nodeset v(x1_p)=0.54 v(x1_n)=0.54 v(x2_p)=0.54 v(x2_n)=0.54
-.nodeset v(f1c)=0.36 v(a1c)=0.36 v(f2c)=0.27 v(a2c)=0.27
+.nodeset v(xbias.ngate)=0.320 v(xbias.pgate)={vdd - 0.541} v(xbias.ncas)=0.670 v(xbias.source)=0.047
+.nodeset v(xbias.drain2)=0.352 v(xbias.kick)=0 v(xbias.drain9)=0.316 v(xbias.drain10)=0.315
+.nodeset v(ib1)={vdd - 0.533} v(ib2)={vdd - 0.544} v(vbn1)=0.368 v(vbn2)=0.274
+.nodeset v(x1_p)=0.542 v(x1_n)=0.542 v(x2_p)=0.537 v(x2_n)=0.537
+.nodeset v(f1c)=0.359 v(a1c)=0.359 v(f2c)=0.261 v(a2c)=0.261
+.nodeset v(xcm1.bot)=0.368 v(xcm1.topn)=0.550 v(xcm1.topp)=0.550 v(xcm2.bot)=0.274 v(xcm2.topn)=0.550 v(xcm2.topp)=0.550
+.nodeset v(xota1.fcas)=0.216 v(xota1.foldn)=0.224 v(xota1.foldp)=0.224 v(xota1.nrep)=0.084 v(xota1.srcn)=0.082 v(xota1.srcp)=0.082
+.nodeset v(xota1.tail)=0.599 v(xota1.topn)={vdd - 0.252} v(xota1.topp)={vdd - 0.252} v(xota1.vcn)=0.526 v(xota1.vcp)={vdd - 0.704}
+.nodeset v(xota2.fcas)=0.198 v(xota2.foldn)=0.204 v(xota2.foldp)=0.204 v(xota2.tail)=0.642
+.nodeset v(xota2.topn)={vdd - 0.189} v(xota2.topp)={vdd - 0.189} v(xota2.vcn)=0.464 v(xota2.vcp)={vdd - 0.622}
 
 .control
 op

@@ -58,7 +58,7 @@ comparator        soak           decision time                       13.76 ns   
 clkgen            clkgen         smallest gap between phases         1.69 ns       ss_cold_bcs   no overlap
 bias              startup        settling to 1% after enable         0.558 us      ff_hot_wcs    39.4 us to 40 us
 ota, cmfb         ota            OTA1 gain at +-0.18 V a side        52.61 dB      ss_hot_bcs    2.61 dB to 50 dB
-ota, cmfb         stability      OTA1 phase margin                   68.69 deg     ss_cold_bcs   8.69 deg to 60 deg
+ota, cmfb         stability      OTA1 phase margin                   68.52 deg     ss_cold_bcs   8.52 deg to 60 deg
 ota, cmfb         stability      OTA1 common-mode phase margin       98.29 deg     ss_cold_high  53.3 deg to 45 deg
 ota2, cmfb        stability      OTA2 phase margin                   73.06 deg     ss_hot_bcs    13.1 deg to 60 deg
 ota2, cmfb        stability      OTA2 common-mode phase margin       84.05 deg     ss_cold_bcs   39.0 deg to 45 deg

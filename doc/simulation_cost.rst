@@ -210,3 +210,43 @@ offset_untrimmed read 2.41 mV at ff_hot (2.20 mV with the 16-clock window).
 With the bench's start of design failures, section 17, the same command
 read 2.25 mV at ss_hot, with no operating point fallen back.
 ``.ci/run`` prints the wall time and the CPU-minutes of every run.
+
+``.ci/run`` on a clean clone of the commit that halved the density of OTA1's
+PMOS unit (2026-12-21) ended green in 2780 s, the sign-off run taking
+2434 s, but used 164.3 CPU-minutes. The following table gives where the
+time went, from ngspice's logs and the front end's summaries in that run's
+folders (the refgen and stability benches print no time; their figures come
+from the files' times).
+
+==========================  =====  ============
+Bench                       Runs   CPU, s
+==========================  =====  ============
+offset (20 clocks)          120    2712
+conversion                  1      2430
+agreement                   4      1720
+highpass                    4      852
+refgen                      4      about 710
+switches                    4      468
+soak                        4      276
+stability                   4      about 230
+==========================  =====  ============
+
+Three changes took the cost down, none of them at a row's limit:
+
+- The offset bench's operating point needed gmin stepping in every sample
+  (1150 iterations of about 7800). Nodesets on the bias cell's inner nodes,
+  OTA1's inner nodes and the clock generator's latches let Newton converge
+  directly in 118 of the 120 samples (two at ss_cold still step, and
+  complete), with every sample's offset unchanged within 0.5 uV; its
+  window moved from clocks 12 to 20 to clocks 8 to 16. ``signoff sim
+  signoff/honsa.toml offset -j 8`` then took 30.1 CPU-minutes of analysis
+  for the 120 runs, against 42.8 in the CI run above.
+- The refgen bench ran with the step held to 2 ns; at 10 ns the same
+  command took 6.4 CPU-minutes for the four corners, against about 11.9.
+- The stability bench solved the operating point again before each of its
+  16 sweeps, with gmin and source stepping; with nodesets between the
+  corners' levels Newton converges directly, and the four corners take 18 s
+  (``signoff sim signoff/honsa.toml stability``). The planted fault runs
+  the same bench again.
+
+Each bench's comment gives the figures that the change moved.

@@ -46,8 +46,8 @@ their reason.
 | conversion, tone gain | -1 to 1 dB | -0.311 dB | ss_cold | 0.69 dB | agreement | met |
 | highpass, decay constant | at least 16 us | 19.40 us | ff_hot | 3.40 us | highpass | met |
 | noise, input-referred | at most 60 uV | 55.14 uV | ff_hot | 4.86 uV | noise | met |
-| offset_untrimmed, 3 sigma about the mean | within 18 mV | -2.52 mV (30 samples) | ss_cold | 15.48 mV | offset | met |
-| ota1_phase_margin | at least 60 deg | 69.53 deg | ss_cold | 9.53 deg | stability | met |
+| offset_untrimmed, 3 sigma about the mean | within 18 mV | -2.58 mV (30 samples) | ss_cold | 15.42 mV | offset | met |
+| ota1_phase_margin | at least 60 deg | 69.48 deg | ss_cold | 9.48 deg | stability | met |
 | ota1_cm_phase_margin | at least 45 deg | 97.28 deg | ss_cold | 52.3 deg | stability | met |
 | ota2_phase_margin | at least 60 deg | 73.00 deg | ff_hot | 13.0 deg | stability | met |
 | ota2_cm_phase_margin | at least 45 deg | 83.09 deg | ss_cold | 38.1 deg | stability | met |
@@ -63,8 +63,8 @@ The figures at every corner are listed in the following table.
 | conversion, tone gain (dB) | -0.216 | -0.311 | -0.242 | -0.222 |
 | highpass (us) | 19.45 | 19.46 | 19.50 | 19.40 |
 | noise (uV) | 47.54 | 44.33 | 50.84 | 55.14 |
-| offset_untrimmed, 3 sigma about the mean (mV) | -0.61 to 1.37 | -2.52 to 1.69 | -0.55 to 1.69 | -0.61 to 1.44 |
-| ota1_phase_margin (deg) | 77.03 | 69.53 | 73.49 | 74.58 |
+| offset_untrimmed, 3 sigma about the mean (mV) | -0.60 to 1.37 | -2.58 to 1.72 | -0.50 to 1.67 | -0.62 to 1.44 |
+| ota1_phase_margin (deg) | 77.03 | 69.48 | 73.49 | 74.58 |
 | bias_startup (us) | 0.52 | 0.58 | 0.59 | 0.52 |
 
 The project's own rows, which the locked limits do not hold, are given in
@@ -107,7 +107,7 @@ further.
 ![Spectrum of the bitstream at tt](doc/spectrum_tt.png)
 
 The planted fault (NMOS cascodes of OTA1 drawn 5 um long) is caught by the
-ota1_phase_margin row (34.6 deg at ss_cold with the fault, stability bench).
+ota1_phase_margin row (34.5 deg at ss_cold with the fault, stability bench).
 The comparator ran 3000 decisions at every corner (`make soak`, on the
 comparator and clock generator that are still committed) with no wrong
 decision and no unsettled output; the worst decision time was 14.83 ns at
