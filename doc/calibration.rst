@@ -77,6 +77,11 @@ tightened from 1e-3 to 1e-4 the same run gives 9.1 uV. A ladder of 1 uA, with
 clocks, which leaves only 59 us of the 1.5 ms. The second microampere costs
 0.8 uW from the references.
 
+The table comes from the bench with its step held to 2 ns. The bench now
+steps at up to 10 ns (simulation cost note, section 4), and reads 8.5 uV at
+ss_cold after 1024 clocks and 5.19 mV after 512 (``signoff sim
+signoff/honsa.toml refgen``, 2026-12-21).
+
 3. Enable to done
 -----------------
 

@@ -70,10 +70,11 @@ The figures at every corner are listed in the following table.
 The project's own rows, which the locked limits do not hold, are given in
 the following table from the same runs. The last two lines come from
 `signoff/honsa_crossings.toml`, which holds crossed corners that the locked
-corners do not visit (`doc/corners.rst`). The soak, comparator and refgen
-figures come from runs made earlier the same day on the comparator, clock
-generator and reference ladder that are committed; the OTA1 change of
-design failures, section 20 does not reach those benches.
+corners do not visit (`doc/corners.rst`). The soak figures come from runs
+made earlier the same day on the comparator and clock generator that are
+committed, which the OTA1 change of design failures, section 20 does not
+reach. `.ci/run` on a clean clone on 2026-12-21 read the same worst figure
+for every row of the first table of this section and of the following one.
 
 | Row | Limit | Worst figure | Worst corner | Margin | Bench |
 |---|---|---|---|---|---|
@@ -85,7 +86,7 @@ design failures, section 20 does not reach those benches.
 | trim_range_low and trim_range_high | at least 20 mV | 20.40 mV (code 63) | ss_cold | 0.40 mV | switches |
 | cs1_sampling_gain at the -6 dBFS peak | within 0.1 % | 0.056 % | ss_cold | 0.044 % | switches |
 | ota1_swing_gain, outputs at +-0.18 V a side | at least 50 dB | 54.49 dB | ss_hot | 4.49 dB | ota |
-| vcmi_wait_error, after the 1024-clock calibration wait | within 0.1 mV | 0.0086 mV | ss_cold | 0.091 mV | refgen |
+| vcmi_wait_error, after the 1024-clock calibration wait | within 0.1 mV | 0.0085 mV | ss_cold | 0.092 mV | refgen |
 | crossed_soak_*, as the soak rows | as the soak rows | 0, 0 and 10.37 ns | sf_hot_high | 4.6 ns | soak |
 | crossed_ota1_swing_gain | at least 50 dB | 52.61 dB | ss_hot_bcs | 2.61 dB | ota |
 
