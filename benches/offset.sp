@@ -110,8 +110,9 @@ vib2      ibias2 0 0.6                                           $ OTA2's bias d
 * point, 1150 iterations and 3.7 s of a 22 s run. The bias cell's inner nodes,
 * OTA1's fold, source and top nodes and the clock generator's latches and
 * outputs, in the state that phase 1 at t = 0 gives them, now have nodesets
-* too, and Newton converges directly in under 100 iterations at every corner
-* (eight samples over the four corners, each with the same offset to 0.2 uV).
+* too. Newton then converges directly in 118 of the 120 samples; two at
+* ss_cold still take gmin stepping, which completes. Every sample's offset
+* stayed within 0.5 uV of the reading with the earlier nodesets.
 .nodeset v(xbias.ngate)=0.3 v(xbias.pgate)={vdd - 0.53} v(xbias.ncas)=0.66 v(cmfb1)=0.38
 .nodeset v(xbias.drain2)=0.32 v(xbias.source)=0.058 v(xbias.drain9)=0.28 v(xbias.drain10)=0.28
 .nodeset v(ibias1)={vdd - 0.48} v(vbn1)=0.37 v(xota1.vcn)=0.51 v(xota1.vcp)={vdd - 0.69} v(xota1.tail)={vdd - 0.58}

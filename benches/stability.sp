@@ -93,7 +93,9 @@ lfix2  fx2    f2c 1t
 * take their ss_cold levels, since the beta multiplier's start is the one that
 * Newton misses there from the midway levels. From them Newton converges
 * directly at every corner, and a run takes about 5 s. The phase margins moved
-* by at most 0.054 deg (ota1_phase_margin at ss_cold, 69.53 to 69.48 deg).
+* by at most 0.054 deg at the locked corners (ota1_phase_margin at ss_cold,
+* 69.53 to 69.48 deg) and 0.17 deg at the crossings (ss_cold_bcs, 68.69 to
+* 68.52 deg).
 .option rshunt=1e12
 .nodeset v(vrefp)=0.9 v(vrefn)=0.1 v(vcmi)=0.3 v(vcmd)=0.5 v(vtp)=0.532 v(vtn)=0.468 v(vcmo)=0.55
 .nodeset v(xbias.ngate)=0.320 v(xbias.pgate)={vdd - 0.541} v(xbias.ncas)=0.670 v(xbias.source)=0.047

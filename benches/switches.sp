@@ -119,8 +119,8 @@ rtrim5    trim5_src trim5 1k
 * The operating point holds the beta multiplier near its bias, since it does
 * not converge at ss_cold otherwise, and the integrator outputs near their
 * common mode, so that no large step reaches VCMI through the reset switches
-* once the transient starts. The clocks then rest in phase 1 for tpre, long
-* enough for the bias and the OTA bias nodes to settle. Until the release, a
+* once the transient starts. The clocks then rest in phase 1 for tpre before
+* the trim levels are read. Until the release, a
 * current into each cmfb node closes the common-mode loop at DC on the
 * switched-capacitor CMFB's own target (x1 - cmfb = vcmo - vbn), so the loops
 * start wherever the corner puts them; it is zero afterwards.
