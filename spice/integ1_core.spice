@@ -12,8 +12,8 @@
 * ------------------------------------------------------------------------------
 * Coupling network
 * ------------------------------------------------------------------------------
-xcc_p     xin_p lna_p cap_cmim w=204.05u l=204.05u               $ 62.5 pF, fs*Cs1/(2pi*Cc) = 8.1 kHz
-xcc_n     xin_n lna_n cap_cmim w=204.05u l=204.05u               $ 62.5 pF
+xcc_p     xin_p lna_p coupling_units                              $ 62.5 pF, fs*Cs1/(2pi*Cc) = 8.1 kHz
+xcc_n     xin_n lna_n coupling_units                              $ 62.5 pF
 
 * Back-to-back diode-connected PMOS, each in its own well; far above
 * 1/(fs*Cs1) = 390 kOhm for any swing up to full scale.
@@ -26,15 +26,12 @@ xmpr2_n   vcmi  vcmi  prm_n prm_n sg13_lv_pmos w=0.3u l=5u as=0.1p ad=0.1p ps=1.
 xmcal_p   xin_p cal vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ 1 kOhm on 62.5 pF, 63 ns
 xmcal_n   xin_n cal vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
 
-cw_xin_p  xin_p vss 20f                                          $ wire estimate
-cw_xin_n  xin_n vss 20f                                          $ wire estimate
-
 * ------------------------------------------------------------------------------
 * Sampling capacitor Cs1
 * ------------------------------------------------------------------------------
 * Own top-plate switches on p1c/p2c, so that calibration holds it idle.
-xcs1_p    cst_p csb_p cap_cmim w=18.21u l=18.21u                 $ 0.5 pF, kT/C and OTA1 noise, a1 = 0.16
-xcs1_n    cst_n csb_n cap_cmim w=18.21u l=18.21u                 $ 0.5 pF
+xcs1_p    cst_p csb_p main_units8                                 $ 0.5 pF, kT/C and OTA1 noise, a1 = 0.16
+xcs1_n    cst_n csb_n main_units8                                 $ 0.5 pF
 xms1i_p   csb_p p1d  xin_p vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u   $ 18 kOhm at 0.5 V, ss_cold: 0.5 pF tracks the -6 dBFS peak
 xms1ip_p  csb_p p1db xin_p vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u   $ PMOS half for xin above 0.55 V, where the NMOS fades
 xms1i_n   csb_n p1d  xin_n vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u   $ as the p side
@@ -54,8 +51,8 @@ xmdtr_n   dtop_n p1 vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68
 xmdtg_p   dtop_p p2 vg_p vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ gate leakage lands on vg
 xmdtg_n   dtop_n p2 vg_n vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the p side
 
-xcd1_p    dtop_p dbot_p cap_cmim w=18.21u l=18.21u               $ 0.5 pF, full scale 0.8 V with Cd1 = Cs1
-xcd1_n    dtop_n dbot_n cap_cmim w=18.21u l=18.21u               $ 0.5 pF
+xcd1_p    dtop_p dbot_p main_units8                               $ 0.5 pF, full scale 0.8 V with Cd1 = Cs1
+xcd1_n    dtop_n dbot_n main_units8                               $ 0.5 pF
 * The return to VCMD is a transmission gate. From VREFP the PMOS carries the
 * plate down to about 0.6 V; the NMOS, with 0.58 V of gate drive at ss_cold,
 * finishes the last 0.1% near VCMD from either side.
@@ -99,13 +96,62 @@ xmt0lp_n  rail0_n p2db vtn  vcmd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p p
 
 * Each bit's switches scale with its capacitor from 3 um at 85 fF, so every
 * bit has the same 2.5 ns (ss_cold) in series with its rail, down to the
-* 0.15 um minimum.
-xtrim0    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim0 vdd vss trim_bit lcap=1.436u wsw=0.15u   $ 2.66 fF
-xtrim1    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim1 vdd vss trim_bit lcap=2.924u wsw=0.19u   $ 5.33 fF
-xtrim2    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim2 vdd vss trim_bit lcap=5.899u wsw=0.38u   $ 10.7 fF
-xtrim3    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim3 vdd vss trim_bit lcap=11.85u wsw=0.75u   $ 21.3 fF
-xtrim4    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim4 vdd vss trim_bit lcap=23.75u wsw=1.5u    $ 42.6 fF
-xtrim5    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim5 vdd vss trim_bit lcap=47.55u wsw=3u      $ 85.2 fF
+* 0.15 um minimum. The switches are static, so width costs no clock load;
+* at VTP the NMOS is 100 kOhm/um at ss_cold. Each bit's inverter is minimum.
+
+xct0_p    dtop_p tbot0_p cap_cmim w=1.225u l=1.225u         $ 1 unit, 2.66 fF
+xct0_n    dtop_n tbot0_n cap_cmim w=1.225u l=1.225u         $ as the p side
+xmi0      bitb0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmip0     bitb0 trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmb01_p   tbot0_p trim0 rail1_p vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ 0.15 um
+xmb00_p   tbot0_p bitb0 rail0_p vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmb01_n   tbot0_n trim0 rail1_n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmb00_n   tbot0_n bitb0 rail0_n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+xct1_p    dtop_p tbot1_p trim_units2                        $ 2 units, 5.32 fF
+xct1_n    dtop_n tbot1_n trim_units2                        $ as the p side
+xmi1      bitb1 trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmip1     bitb1 trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmb11_p   tbot1_p trim1 rail1_p vss sg13_lv_nmos w=0.19u l=0.13u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u   $ 0.19 um
+xmb10_p   tbot1_p bitb1 rail0_p vss sg13_lv_nmos w=0.19u l=0.13u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u
+xmb11_n   tbot1_n trim1 rail1_n vss sg13_lv_nmos w=0.19u l=0.13u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u
+xmb10_n   tbot1_n bitb1 rail0_n vss sg13_lv_nmos w=0.19u l=0.13u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u
+
+xct2_p    dtop_p tbot2_p trim_units4                        $ 4 units, 10.6 fF
+xct2_n    dtop_n tbot2_n trim_units4                        $ as the p side
+xmi2      bitb2 trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmip2     bitb2 trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmb21_p   tbot2_p trim2 rail1_p vss sg13_lv_nmos w=0.38u l=0.13u as=0.1292p ad=0.1292p ps=1.44u pd=1.44u   $ 0.38 um
+xmb20_p   tbot2_p bitb2 rail0_p vss sg13_lv_nmos w=0.38u l=0.13u as=0.1292p ad=0.1292p ps=1.44u pd=1.44u
+xmb21_n   tbot2_n trim2 rail1_n vss sg13_lv_nmos w=0.38u l=0.13u as=0.1292p ad=0.1292p ps=1.44u pd=1.44u
+xmb20_n   tbot2_n bitb2 rail0_n vss sg13_lv_nmos w=0.38u l=0.13u as=0.1292p ad=0.1292p ps=1.44u pd=1.44u
+
+xct3_p    dtop_p tbot3_p trim_units8                        $ 8 units, 21.3 fF
+xct3_n    dtop_n tbot3_n trim_units8                        $ as the p side
+xmi3      bitb3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmip3     bitb3 trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmb31_p   tbot3_p trim3 rail1_p vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u   $ 0.75 um
+xmb30_p   tbot3_p bitb3 rail0_p vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xmb31_n   tbot3_n trim3 rail1_n vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xmb30_n   tbot3_n bitb3 rail0_n vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+
+xct4_p    dtop_p tbot4_p trim_units16                       $ 16 units, 42.6 fF
+xct4_n    dtop_n tbot4_n trim_units16                       $ as the p side
+xmi4      bitb4 trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmip4     bitb4 trim4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmb41_p   tbot4_p trim4 rail1_p vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ 1.5 um
+xmb40_p   tbot4_p bitb4 rail0_p vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmb41_n   tbot4_n trim4 rail1_n vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmb40_n   tbot4_n bitb4 rail0_n vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+xct5_p    dtop_p tbot5_p trim_units32                       $ 32 units, 85.2 fF
+xct5_n    dtop_n tbot5_n trim_units32                       $ as the p side
+xmi5      bitb5 trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmip5     bitb5 trim5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmb51_p   tbot5_p trim5 rail1_p vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ 3 um
+xmb50_p   tbot5_p bitb5 rail0_p vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmb51_n   tbot5_n trim5 rail1_n vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmb50_n   tbot5_n bitb5 rail0_n vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * ------------------------------------------------------------------------------
 * Resonator capacitor Cr
@@ -113,8 +159,8 @@ xtrim5    dtop_p dtop_n rail1_p rail0_p rail1_n rail0_n trim5 vdd vss trim_bit l
 * Cross-coupled: the capacitor that lands on vg_p samples x2_n, giving -g*x2.
 * Its left plates are shorted together in phase 2, so only the difference
 * of x2 moves charge.
-xcr_p     crt_p crb_p cap_cmim w=1.988u l=1.988u                 $ 6.25 fF, g = Cr/Ci1 = 2e-3
-xcr_n     crt_n crb_n cap_cmim w=1.988u l=1.988u                 $ 6.25 fF
+xcr_p     crt_p crb_p cap_cmim w=1.99u l=1.99u                   $ 6.26 fF, g = Cr/Ci1 = 2e-3
+xcr_n     crt_n crb_n cap_cmim w=1.99u l=1.99u                   $ 6.26 fF
 xmcrs_p   crb_p p1d  x2_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u     $ transmission gate, x2 reaches 0.75 V
 xmcrsp_p  crb_p p1db x2_n vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ PMOS half, x2 up to 0.75 V
 xmcrs_n   crb_n p1d  x2_p vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ as the p side
@@ -129,30 +175,76 @@ xmcrg_n   crt_n p2c  vg_n vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=
 * ------------------------------------------------------------------------------
 * Integrating capacitor and reset
 * ------------------------------------------------------------------------------
-xci1_p    vg_p x1_p cap_cmim w=45.59u l=45.59u                   $ 3.125 pF, a1 = Cs1/Ci1 = 0.16
-xci1_n    vg_n x1_n cap_cmim w=45.59u l=45.59u                   $ 3.125 pF
+xci1_p    vg_p x1_p main_units50                                  $ 3.125 pF, a1 = Cs1/Ci1 = 0.16
+xci1_n    vg_n x1_n main_units50                                  $ 3.125 pF
 xmrg_p    vg_p rst vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ reset holds the OTA inputs at VCMI
 xmrg_n    vg_n rst vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
 xmrx      x1_p rst x1_n vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ and clears the output difference
-
-cw_vg_p   vg_p vss 10f                                           $ wire estimate
-cw_vg_n   vg_n vss 10f                                           $ wire estimate
-cw_x1_p   x1_p vss 15f                                           $ wire estimate, to integ2
-cw_x1_n   x1_n vss 15f                                           $ wire estimate, to integ2
 .ends integ1_core
 
 * ------------------------------------------------------------------------------
-* One trim bit, both sides
+* Capacitor units
 * ------------------------------------------------------------------------------
-.subckt trim_bit top_p top_n rail1_p rail0_p rail1_n rail0_n bit vdd vss lcap=1.436u wsw=0.15u
-xc_p      top_p bot_p cap_cmim w=1.14u l={lcap}   $ length from lcap, binary weight
-xc_n      top_n bot_n cap_cmim w=1.14u l={lcap}   $ as the p side
-xmi       bitb bit vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u       $ static inverter, minimum
-xmip      bitb bit vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ static inverter, minimum
-* Static, so width costs no clock load. wsw is set against the bit's
-* capacitor, since at VTP the NMOS is 100 kOhm/um at ss_cold.
-xm1_p     bot_p bit  rail1_p vss sg13_lv_nmos w={wsw} l=0.13u as={0.34u*wsw} ad={0.34u*wsw} ps={2*wsw + 0.68u} pd={2*wsw + 0.68u}   $ from wsw, binary weight
-xm0_p     bot_p bitb rail0_p vss sg13_lv_nmos w={wsw} l=0.13u as={0.34u*wsw} ad={0.34u*wsw} ps={2*wsw + 0.68u} pd={2*wsw + 0.68u}   $ as xm1_p
-xm1_n     bot_n bit  rail1_n vss sg13_lv_nmos w={wsw} l=0.13u as={0.34u*wsw} ad={0.34u*wsw} ps={2*wsw + 0.68u} pd={2*wsw + 0.68u}   $ as the p side
-xm0_n     bot_n bitb rail0_n vss sg13_lv_nmos w={wsw} l=0.13u as={0.34u*wsw} ad={0.34u*wsw} ps={2*wsw + 0.68u} pd={2*wsw + 0.68u}   $ as the p side
-.ends trim_bit
+* Each capacitor is drawn as separate units of one size, so the layout's
+* ratios and each unit's own mismatch draw are simulated. Copies made with m
+* would share one draw.
+
+.subckt main_units2 plus minus
+xu1       plus minus cap_cmim w=6.4u l=6.4u                      $ 62.46 fF, Cs1/8
+xu2       plus minus cap_cmim w=6.4u l=6.4u
+.ends main_units2
+
+.subckt main_units8 plus minus
+xu1       plus minus main_units2
+xu2       plus minus main_units2
+xu3       plus minus main_units2
+xu4       plus minus main_units2
+.ends main_units8
+
+.subckt main_units50 plus minus
+xu1       plus minus main_units8
+xu2       plus minus main_units8
+xu3       plus minus main_units8
+xu4       plus minus main_units8
+xu5       plus minus main_units8
+xu6       plus minus main_units8
+xu7       plus minus main_units2
+.ends main_units50
+
+.subckt trim_units2 plus minus
+xu1       plus minus cap_cmim w=1.225u l=1.225u                  $ 2.662 fF, the trim's unit
+xu2       plus minus cap_cmim w=1.225u l=1.225u
+.ends trim_units2
+
+.subckt trim_units4 plus minus
+xu1       plus minus trim_units2
+xu2       plus minus trim_units2
+.ends trim_units4
+
+.subckt trim_units8 plus minus
+xu1       plus minus trim_units4
+xu2       plus minus trim_units4
+.ends trim_units8
+
+.subckt trim_units16 plus minus
+xu1       plus minus trim_units8
+xu2       plus minus trim_units8
+.ends trim_units16
+
+.subckt trim_units32 plus minus
+xu1       plus minus trim_units16
+xu2       plus minus trim_units16
+.ends trim_units32
+
+* 68 um is under the 5625 um2 that one MIM may cover
+.subckt coupling_units plus minus
+xu1       plus minus cap_cmim w=68u l=68u                        $ 6.947 pF
+xu2       plus minus cap_cmim w=68u l=68u
+xu3       plus minus cap_cmim w=68u l=68u
+xu4       plus minus cap_cmim w=68u l=68u
+xu5       plus minus cap_cmim w=68u l=68u
+xu6       plus minus cap_cmim w=68u l=68u
+xu7       plus minus cap_cmim w=68u l=68u
+xu8       plus minus cap_cmim w=68u l=68u
+xu9       plus minus cap_cmim w=68u l=68u
+.ends coupling_units
