@@ -6,7 +6,6 @@
 
     python3 benches/dsm.py conversion     2048 clocks at a -6 dBFS tone: SNDR, power
     python3 benches/dsm.py agreement      two tone periods: tone gain, x1 RMS
-    python3 benches/dsm.py highpass       a step at the source: decay at xin
 
 Each writes its deck in $SIGNOFF_DIR around benches/dsm_stimulus.inc, with
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and exits non-zero when the run does
@@ -25,7 +24,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from honsa import conversion, decay, frontend, spectrum  # noqa: E402
+from honsa import conversion, frontend, spectrum  # noqa: E402
 
 CLOCK_HZ   = 6.4e6
 FULL_SCALE = 0.8
@@ -36,18 +35,15 @@ AMPLITUDE  = 0.2        # per side, -6 dBFS
 # ------------------------------------------------------------------------------
 # conversion: 13 cycles in 2048 clocks put the tone on bin 13 (40.625 kHz).
 # agreement: the tone makes exactly two periods in 315 clocks.
-# highpass: no tone, a 0.2 V differential step at 2 us, read once a clock in
-# phase 2 while Cs1 is away from the coupling node.
+# The stimulus's step source is held at zero, past the end of both records.
 RECORDS = {
     "conversion": dict(lead=16, clocks=2048, tone=40625.0, amp=AMPLITUDE, step=0.0, t_step=1.0),
     "agreement":  dict(lead=24, clocks=315, tone=2 * CLOCK_HZ / 315, amp=AMPLITUDE, step=0.0, t_step=1.0),
-    "highpass":   dict(lead=0, clocks=160, tone=40625.0, amp=0.0, step=0.2, t_step=2e-6),
 }
 
 SAVES = {
     "conversion": "v(bs) i(vdd) i(vrp) i(vrn)",
     "agreement":  "v(bs) v(xdut.x1_p) v(xdut.x1_n)",
-    "highpass":   "v(xdut.xin_p) v(xdut.xin_n)",
 }
 
 CONTROL = {
@@ -57,9 +53,6 @@ wrdata bs.txt v(bs)""",
 wrdata bs.txt v(bs)
 let x1 = v(xdut.x1_p) - v(xdut.x1_n)
 wrdata x1.txt x1""",
-    "highpass": """linearize v(xdut.xin_p) v(xdut.xin_n)
-let xin = v(xdut.xin_p) - v(xdut.xin_n)
-wrdata xin.txt xin""",
 }
 
 MEASURES = {
@@ -68,7 +61,6 @@ MEASURES = {
 .meas tran irn avg i(vrn) from={tsmp} to={tsmp + (count - 1)*tclk}
 .meas tran power_uw param='-1e6*(vdd*idd + 0.9*irp + 0.1*irn)'""",
     "agreement": "",
-    "highpass": "",
 }
 
 
@@ -129,14 +121,10 @@ def figures(bench, folder, log, supply):
         conversion.plot(samples, record["tone"], folder / "spectrum.png")
         return {"sndr_db": spectrum.sndr_db(samples, CLOCK_HZ, record["tone"]),
                 "power_uw": measured(log, "power_uw")}
-    if bench == "agreement":
-        samples = bits(folder, supply, record["clocks"])
-        _, x1 = spectrum.read_trace(folder / "x1.txt")
-        return {"tone_gain_db": spectrum.tone_gain_db(samples, CLOCK_HZ, record["tone"], FULL_SCALE, 2 * record["amp"]),
-                "integ1_rms_mv": math.sqrt(np.mean(x1 ** 2)) * 1e3}
-    time, value = spectrum.read_trace(folder / "xin.txt")
-    start = record["t_step"] + 0.5e-6
-    return {"tau_us": decay.decay_tau(time, value, start, time[-1]) * 1e6}
+    samples = bits(folder, supply, record["clocks"])
+    _, x1 = spectrum.read_trace(folder / "x1.txt")
+    return {"tone_gain_db": spectrum.tone_gain_db(samples, CLOCK_HZ, record["tone"], FULL_SCALE, 2 * record["amp"]),
+            "integ1_rms_mv": math.sqrt(np.mean(x1 ** 2)) * 1e3}
 
 
 def main(arguments=None):

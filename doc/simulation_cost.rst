@@ -45,8 +45,8 @@ Same circuit, a pattern that stops in neither,      31.2 s (7 runs)            3
 
 Both rows are from ``tests/test_frontend.py`` and its case
 ``tests/cases/comparator_stop.spice``. Every long transient that holds the
-comparator (conversion, agreement, highpass and soak) runs through the
-front end, and so does the accuracy run below.
+comparator (conversion, agreement and soak) runs through the front end,
+and so do the high-pass bench and the accuracy run below.
 
 2. Cost of a clock
 ------------------
@@ -250,3 +250,33 @@ Three changes took the cost down, none of them at a row's limit:
   the same bench again.
 
 Each bench's comment gives the figures that the change moved.
+
+The high-pass row was read on the whole modulator (852 CPU-seconds for
+its four corners in the CI run above). It now comes from
+``benches/highpass.py``, which runs the first integrator with OTA1, its
+CMFB, the bias, the ladder and the clock generator over the same 160-clock
+record, with the second integrator held in its reset as the load on x1 and
+the decisions of an ideal first-order loop for the known decay forced from
+the bench. Both benches took about 10200 accepted steps a corner, but a
+step of the smaller circuit costs about 30 % less. The drawn core's
+configuration reads the same row with ``benches/highpass_core.sp``, on
+integ1_core alone with bench sources for its phases, references and
+summing nodes. The following table gives the three benches, each run once
+at the four corners with ``signoff sim CONFIG highpass --corner
+tt,ss_cold,ss_hot,ff_hot -j 2`` on 2026-12-21, the first on the commit
+before this change, one after the other on the same machine. The CPU time
+is the user and system time of the whole command.
+
+==========================================  ========  ========  ========  ========  ======
+Bench                                       tt, us    ss_cold,  ss_hot,   ff_hot,   CPU, s
+                                                      us        us        us
+==========================================  ========  ========  ========  ========  ======
+Whole modulator (``benches/dsm.py``)        19.451    19.457    19.499    19.395    568
+First integrator (``highpass.py``)          19.486    19.490    19.474    19.387    391
+Core alone, schematic (``highpass_core``)   19.433    19.466    19.458    19.413    152
+==========================================  ========  ========  ========  ========  ======
+
+The three benches agree within 0.06 us, against a margin of 3.4 us to the
+limit of 16 us. The whole-modulator bench took 568 CPU-seconds here
+against 852 in the CI run, so the CI time of the smaller one is expected
+near 590 CPU-seconds rather than measured.
