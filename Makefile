@@ -9,7 +9,7 @@ RUN     := build/signoff/honsa.sim.conversion/spec/conversion/tt
 CROSSED := ss_cold_high,ff_hot_low,ff_cold_low,sf_cold_low,fs_cold_low,sf_hot_high,fs_hot_high,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
 BLOCKS  := comparator clkgen startup soak ota stability noise switches settling refgen
 
-.PHONY: all install tables sizing sim soak accuracy crossings test check clean
+.PHONY: all install tables sizing layout sim soak accuracy crossings test check clean
 
 all: check
 
@@ -32,25 +32,31 @@ sizing: tables
 	$(PYTHON) sizing/ota.py
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+layout: install
+	$(PYTHON) layout/integ1_core.py --out build/layout/integ1_core.gds
+
+# ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
-sim: install
+sim: install layout
 	$(SIGNOFF) sim signoff/honsa.toml conversion --corner tt
 	cp $(RUN)/spectrum.png build/spectrum.png
 	@echo "spectrum: build/spectrum.png"
 
 # 3000 decisions of the comparator at every corner, recorded in the
 # simulation cost note
-soak: install
+soak: install layout
 	$(SIGNOFF) sim signoff/honsa.toml soak_long --corner tt,ss_cold,ss_hot,ff_hot -j 4
 
 # Integrator outputs at the sign-off settings against a tight reference
-accuracy: install
+accuracy: install layout
 	$(SIGNOFF) sim signoff/honsa.toml accuracy --corner tt
 
 # Each block's shortest bench at the crossed corners, recorded in the corner
 # note
-crossings: install
+crossings: install layout
 	@status=0; for bench in $(BLOCKS); do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSED) -j 4 || status=1; \
 	done; exit $$status
@@ -61,7 +67,7 @@ crossings: install
 test: install
 	$(PYTHON) -m pytest -q
 
-check: test
+check: test layout
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

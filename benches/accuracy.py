@@ -98,6 +98,11 @@ xint1     inp inn xin_p xin_n vg_p vg_n x1_p x1_n x2_p x2_n vcmi vcmd vrefp vref
 +         vtp vtn p1 p1d p1db p2 p2d p2db p1c p2c dn1 dn0 dpb1 dpb0
 +         trim0 trim1 trim2 trim3 trim4 trim5 cal rst vdd 0 integ1_core
 xota1     vg_n vg_p x1_p x1_n cmfb1 ibias1 vbn1 vdd 0 ota
+* Wiring between the core and OTA1 and to integ2, as in honsa_dsm
+cw_vg_p   vg_p 0 10f                                             $ wire estimate
+cw_vg_n   vg_n 0 10f                                             $ wire estimate
+cw_x1_p   x1_p 0 15f                                             $ wire estimate, to integ2
+cw_x1_n   x1_n 0 15f                                             $ wire estimate, to integ2
 xcmfb1    x1_p x1_n cmfb1 vcmo vbn1 p1 p1b p2 p2b vdd 0 cmfb
 xint2     x1_p x1_n vg2_p vg2_n x2_p x2_n vcmi vcmd vrefp vrefn
 +         p1 p1d p1db p2 p2d p2db dn1 dn0 dpb1 dpb0 rst2 vdd 0 integ2

@@ -18,6 +18,11 @@ xint1     lna_p lna_n xin_p xin_n vg_p vg_n x1_p x1_n x2_p x2_n vcmi vcmd vrefp 
 +         vtp vtn lo lo vdd vdd vdd lo lo vdd dn1 lo lo vdd
 +         lo lo lo lo lo vdd lo lo vdd 0 integ1_core
 xota1     vg_n vg_p x1_p x1_n cmfb1 ibias1 vbn1 vdd 0 ota
+* Wiring between the core and OTA1 and to integ2, as in honsa_dsm
+cw_vg_p   vg_p 0 10f                                             $ wire estimate
+cw_vg_n   vg_n 0 10f                                             $ wire estimate
+cw_x1_p   x1_p 0 15f                                             $ wire estimate, to integ2
+cw_x1_n   x1_n 0 15f                                             $ wire estimate, to integ2
 xcmfb1    x1_p x1_n cmfb1 vcmo vbn1 lo vdd vdd lo vdd 0 cmfb
 xint2     x1_p x1_n vg2_p vg2_n x2_p x2_n vcmi vcmd vrefp vrefn
 +         lo lo vdd vdd vdd lo dn1 lo lo vdd lo vdd 0 integ2

@@ -37,6 +37,11 @@ vlo    lo     0 0
 xint1  0 0 xin_p xin_n vg_p vg_n x1_p x1_n x2_p x2_n vcmi vcmd vrefp vrefn vtp vtn
 +      q1 q1 q1b q2 q2 q2b q1 q2 q2 lo q2b vdd lo lo lo lo lo vdd lo lo vdd vss integ1_core
 xota1  a1p a1n x1_p x1_n a1c ib1 vbn1 vdd vss ota
+* Wiring between the core and OTA1 and to integ2, as in honsa_dsm
+cw_vg_p   vg_p vss 10f                                             $ wire estimate
+cw_vg_n   vg_n vss 10f                                             $ wire estimate
+cw_x1_p   x1_p vss 15f                                             $ wire estimate, to integ2
+cw_x1_n   x1_n vss 15f                                             $ wire estimate, to integ2
 xcm1   x1_p x1_n f1c vcmo vbn1 q1 q1b q2 q2b vdd vss cmfb
 vss    vss    0 0
 

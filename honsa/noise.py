@@ -29,11 +29,14 @@ BAND = (20e3, 50e3)
 
 # Switched capacitors of the first integrator, per side
 CS1 = 0.5e-12
-CC = 62.5e-12
+CC = 71.3e-12
+
+# Wiring that the drawn core switches with Cs1's bottom plate (extracted)
+CS1_WIRING = 72e-15
 SWITCHED = {"Cs1": 0.5e-12, "Cd1": 0.5e-12, "Cr": 6.25e-15, "trim": 63 * 2.66e-15}
 
 # Cs1 is a switched-capacitor resistor 1/(fs*Cs1) against Cc
-HIGHPASS_TAU = CC / (CLOCK_HZ * CS1)
+HIGHPASS_TAU = CC / (CLOCK_HZ * (CS1 + CS1_WIRING))
 
 # ------------------------------------------------------------------------------
 # Noise sources of the PSP and resistor models, by mechanism

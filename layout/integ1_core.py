@@ -45,7 +45,7 @@ TRUNK = 0.6         # trunk pitch
 MAIN_UNIT = 6.40     # 62.46 fF: Cs1 and Cd1 8 units, Ci1 50 units
 TRIM_UNIT = 1.225    # 2.45 fF and 0.21 fF of its own fringe: trim bits of 1 to 32 units
 CR_UNIT = 1.99       # 6.26 fF: Cr, its own pair
-CC_UNIT = 68.0       # 6.95 pF: Cc, 9 units (under the 5625 um2 limit of one MIM)
+CC_UNIT = 72.6       # 7.92 pF: Cc, 9 units (one MIM may cover at most 5625 um2)
 CC_GAP = 2.0
 
 # ------------------------------------------------------------------------------
@@ -243,7 +243,7 @@ SUMMING = {"vg_p", "vg_n", "cst_p", "cst_n", "dtop_p", "dtop_n", "crt_p", "crt_n
 
 # Zone trunks beside the rows, from the inside out, so that the summing nodes
 # have the shortest tracks
-ZONE_ORDER = ["vg", "cst", "dtop", "csb", "x1", "dbot"] + [f"tbot{bit}" for bit in range(6)]
+ZONE_ORDER = ["vg", "cst", "dtop", "csb", "x1", "dbot"]
 
 # Channel tracks from the row upward. The summing nodes come first, next to
 # the devices that touch them, with a grounded track above them.
@@ -318,7 +318,7 @@ class Unit:
     island 1 um beside the bottom plate, where the plate-to-plate fringe is
     small. Positions are relative to the MIM's lower left corner."""
 
-    def __init__(self, kit, name, size, island_half=0.31):
+    def __init__(self, kit, name, size, island_half=0.31, row_gap=1.64):
         mim = kit.cell("cmim", w=f"{size}u", l=f"{size}u")
         self.cell = gdstk.Cell(name)
         self.cell.add(gdstk.Reference(mim))
@@ -333,7 +333,7 @@ class Unit:
         self.right = self.island_x + 0.63
         # The next unit's TopMetal1 keeps 1.64 um from this one's patch.
         self.pitch_x = snap(self.right + 1.64 - top_metal[0])
-        self.pitch_y = snap(max(top_metal[3] - top_metal[1], 1.64) + 1.64)
+        self.pitch_y = snap(max(top_metal[3] - top_metal[1], 1.64) + row_gap)
         self.plate_x = snap(self.plate[0] + 0.3)
 
 
@@ -448,6 +448,14 @@ def draw_trim_array(top, unit, rows, x_inner, y_bottom, side, trunk_pitch):
         slot = {bit: unit.plate[1] + 0.3 + 0.45 * k for k, bit in enumerate(bits)}
         reach = {}
         for c, key in enumerate(line):
+            if key == "." and 0 < r < len(rows) - 1 and 0 < c < count - 1:
+                # an inner dummy reaches the ring's outer column on its own track
+                y = y_mim + unit.plate[1] + 0.3 + 0.45 * len(bits)
+                outer = 0 if side == "p" else count - 1
+                ends = [x_of(c) + unit.plate_x, x_of(outer) + unit.plate_x]
+                for x in ends:
+                    stack(top, x, y)
+                box(top, M3, min(ends) - 0.15, y - WIRE / 2, max(ends) + 0.15, y + WIRE / 2)
             if key == ".":
                 continue
             bit = int(key)
@@ -468,11 +476,23 @@ def draw_trim_array(top, unit, rows, x_inner, y_bottom, side, trunk_pitch):
         box(top, M4, x - WIRE / 2, header_y - 0.145, x + WIRE / 2, max(ys) + 0.145)
         square(top, V3, x, header_y, VIA)
     xs = [x_of(c) + unit.island_x for c in columns]
-    header_end = inner_edge - sign * 0.2
-    box(top, M3, min(xs + [header_end]) - 0.15, header_y - WIRE / 2, max(xs + [header_end]) + 0.15, header_y + WIRE / 2)
+    dtop = Trunk(f"dtop_{side}", inner_edge - sign * (1.5 + len(nets) * trunk_pitch))
+    box(top, M3, min(xs + [dtop.x]) - 0.15, header_y - WIRE / 2, max(xs + [dtop.x]) + 0.15, header_y + WIRE / 2)
+    square(top, V3, dtop.x, header_y, VIA)
+    dtop.ys.append(header_y)
+    trunks[dtop.net] = dtop
 
-    tie = bridge_dummies(top, unit, rows, (x_first, y_top))
-    return trunks, (header_end, header_y), tie, y_top + unit.plate[3], (min(x_first + unit.plate[0], inner_edge), max(inner_edge, x_of(count - 1) + unit.right))
+    # the ring reaches vss from its top row
+    ring = bridge_dummies(top, unit, rows, (x_first, y_top))
+    vss = Trunk("vss", inner_edge - sign * (1.5 + (len(nets) + 1) * trunk_pitch))
+    x_ring = x_of(count - 1 if side == "p" else 0) + unit.plate_x
+    stack(top, x_ring, y_top + unit.middle)
+    box(top, M3, min(x_ring, vss.x) - 0.15, y_top + unit.middle - WIRE / 2, max(x_ring, vss.x) + 0.15,
+        y_top + unit.middle + WIRE / 2)
+    square(top, V3, vss.x, y_top + unit.middle, VIA)
+    vss.ys.append(y_top + unit.middle)
+    trunks["vss"] = vss
+    return trunks, y_top + unit.plate[3]
 
 
 def parse_map(text):
@@ -656,30 +676,12 @@ def build(out):
     # main array: Cs1, Cd1 and Ci1 of both sides
     rows = parse_map(MAIN_MAP)
     check_centroids(rows, MAIN_GROUPS)
-    unit = Unit(kit, "unit_main", MAIN_UNIT, island_half=0.85)
+    # Rows 2.7 um apart rather than 1.64, for less plate-to-plate fringe on
+    # Cs1's bottom plate
+    unit = Unit(kit, "unit_main", MAIN_UNIT, island_half=0.85, row_gap=2.7)
     left = ["vg_p", "x1_p", "cst_p", "csb_p", "dtop_p", "dbot_p"]
     edge, main_tie, y_main, main_edges = draw_main_array(top, unit, rows, 0.0, 0.6, left, mirrored(left), 2.0)
     main_left = min(trunk.x for trunk in edge.values())
-
-    # trim arrays beside it, each side on its own
-    rows = parse_map(TRIM_MAP)
-    check_centroids(rows, TRIM_GROUPS)
-    unit_trim = Unit(kit, "unit_trim", TRIM_UNIT)
-    for sign, side in ((-1, "p"), (1, "n")):
-        side_rows = rows if side == "p" else [line[::-1] for line in rows]
-        found, header, _, _, trim_edges = draw_trim_array(top, unit_trim, side_rows, sign * (-main_left + 9.0),
-                                                          0.6, side, 1.0)
-        edge |= found
-        dtop = edge[f"dtop_{side}"]
-        box(top, M3, min(header[0], dtop.x) - 0.15, header[1] - WIRE / 2, max(header[0], dtop.x) + 0.15,
-            header[1] + WIRE / 2)
-        square(top, V3, dtop.x, header[1], VIA)
-        dtop.ys.append(header[1])
-        # the trim ring joins the main ring on Metal5, over the trunks between them
-        y_ring = 0.6 + unit_trim.middle
-        x_main = main_edges[0] + 1.0 if side == "p" else main_edges[1] - unit.right + 1.0
-        x_trim = trim_edges[1] - 1.0 if side == "p" else trim_edges[0] + 1.0
-        box(top, M5, min(x_trim, x_main), y_ring - 0.3, max(x_trim, x_main), y_ring + 0.3)
 
     # Cr, a mirrored pair over the main array
     trunks = []
@@ -755,10 +757,25 @@ def build(out):
     for trunk in edge.values():
         box(top, M4, trunk.x - WIRE / 2, min(trunk.ys) - 0.145, trunk.x + WIRE / 2, max(trunk.ys) + 0.145)
 
+    # trim arrays beside the switch rows, each side on its own, so that their
+    # bottom plates reach the trim switches on short wires
+    rows = parse_map(TRIM_MAP)
+    check_centroids(rows, TRIM_GROUPS)
+    unit_trim = Unit(kit, "unit_trim", TRIM_UNIT)
+    x_trim = max(trunk.x for trunk in trunks) + 10.0
+    for sign, side in ((-1, "p"), (1, "n")):
+        side_rows = rows if side == "p" else [line[::-1] for line in rows]
+        found, trim_top = draw_trim_array(top, unit_trim, side_rows, sign * x_trim, y + 1.0 - unit_trim.plate[1],
+                                          side, 1.0)
+        trunks += found.values()
+
     # rows, each with its channel above and the first with one below
     labelled = {}
     y += 1.0
     for k, row in enumerate(ROWS):
+        if row[0] == "trim":
+            # the trim channel's tracks cross the trim trunks above the arrays
+            y = max(y, trim_top - 2.0)
         below = Channel(row[0] + "_below", twins) if k == 0 else None
         if below:
             nets = sorted({net for net, kind in places.items() if ("below", k) in kind})

@@ -24,6 +24,10 @@ xint1     inp inn xin_p xin_n vg_p vg_n x1_p x1_n x2_p x2_n vcmi vcmd vrefp vref
 * Inputs crossed: x1_p must fall when vg_p rises.
 xota1     vg_n vg_p x1_p x1_n cmfb1 ibias1 vbn1 vdd vss ota
 xcmfb1    x1_p x1_n cmfb1 vcmo vbn1 p1 p1b p2 p2b vdd vss cmfb
+cw_vg_p   vg_p vss 10f                                           $ wire estimate, core to OTA1
+cw_vg_n   vg_n vss 10f                                           $ wire estimate, core to OTA1
+cw_x1_p   x1_p vss 15f                                           $ wire estimate, to integ2
+cw_x1_n   x1_n vss 15f                                           $ wire estimate, to integ2
 
 * ------------------------------------------------------------------------------
 * Second integrator

@@ -12,8 +12,10 @@
 * ------------------------------------------------------------------------------
 * Coupling network
 * ------------------------------------------------------------------------------
-xcc_p     xin_p lna_p coupling_units                              $ 62.5 pF, fs*Cs1/(2pi*Cc) = 8.1 kHz
-xcc_n     xin_n lna_n coupling_units                              $ 62.5 pF
+* Cs1 switches 72 fF of drawn bottom-plate wiring with it (extracted), so Cc
+* is 71.3 pF for a decay of Cc/(fs*(Cs1 + 72 fF)) = 19.5 us, 8.2 kHz.
+xcc_p     xin_p lna_p coupling_units                              $ 71.3 pF
+xcc_n     xin_n lna_n coupling_units                              $ 71.3 pF
 
 * Back-to-back diode-connected PMOS, each in its own well; far above
 * 1/(fs*Cs1) = 390 kOhm for any swing up to full scale.
@@ -23,7 +25,7 @@ xmpr1_n   xin_n xin_n prm_n prm_n sg13_lv_pmos w=0.3u l=5u as=0.1p ad=0.1p ps=1.
 xmpr2_n   vcmi  vcmi  prm_n prm_n sg13_lv_pmos w=0.3u l=5u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ as the p side
 
 * Calibration short, which also precharges Cc
-xmcal_p   xin_p cal vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ 1 kOhm on 62.5 pF, 63 ns
+xmcal_p   xin_p cal vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ 1 kOhm on 71.3 pF, 71 ns
 xmcal_n   xin_n cal vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the p side
 
 * ------------------------------------------------------------------------------
@@ -236,15 +238,15 @@ xu1       plus minus trim_units16
 xu2       plus minus trim_units16
 .ends trim_units32
 
-* 68 um is under the 5625 um2 that one MIM may cover
+* 72.6 um is under the 5625 um2 that one MIM may cover
 .subckt coupling_units plus minus
-xu1       plus minus cap_cmim w=68u l=68u                        $ 6.947 pF
-xu2       plus minus cap_cmim w=68u l=68u
-xu3       plus minus cap_cmim w=68u l=68u
-xu4       plus minus cap_cmim w=68u l=68u
-xu5       plus minus cap_cmim w=68u l=68u
-xu6       plus minus cap_cmim w=68u l=68u
-xu7       plus minus cap_cmim w=68u l=68u
-xu8       plus minus cap_cmim w=68u l=68u
-xu9       plus minus cap_cmim w=68u l=68u
+xu1       plus minus cap_cmim w=72.6u l=72.6u                    $ 7.92 pF
+xu2       plus minus cap_cmim w=72.6u l=72.6u
+xu3       plus minus cap_cmim w=72.6u l=72.6u
+xu4       plus minus cap_cmim w=72.6u l=72.6u
+xu5       plus minus cap_cmim w=72.6u l=72.6u
+xu6       plus minus cap_cmim w=72.6u l=72.6u
+xu7       plus minus cap_cmim w=72.6u l=72.6u
+xu8       plus minus cap_cmim w=72.6u l=72.6u
+xu9       plus minus cap_cmim w=72.6u l=72.6u
 .ends coupling_units
