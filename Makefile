@@ -9,7 +9,7 @@ RUN     := build/signoff/honsa.sim.conversion/spec/conversion/tt
 CROSSED := ss_cold_high,ff_hot_low,ff_cold_low,sf_cold_low,fs_cold_low,sf_hot_high,fs_hot_high,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
 BLOCKS  := comparator clkgen startup soak ota stability noise switches settling refgen
 
-.PHONY: all install tables sizing layout sim soak accuracy crossings test check clean
+.PHONY: all install tables sizing layout picture sim reference soak accuracy crossings test check clean
 
 all: check
 
@@ -37,6 +37,10 @@ sizing: tables
 layout: install
 	$(PYTHON) layout/integ1_core.py --out build/layout/integ1_core.gds
 
+# The picture of the layout in doc/, which is committed
+picture: install
+	$(PYTHON) layout/integ1_core.py --out build/layout/integ1_core.gds --png doc/layout.png
+
 # ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
@@ -44,6 +48,10 @@ sim: install layout
 	$(SIGNOFF) sim signoff/honsa.toml conversion --corner tt
 	cp $(RUN)/spectrum.png build/spectrum.png
 	@echo "spectrum: build/spectrum.png"
+
+# The conversion record at reltol 1e-4 and trtol 7, recorded in the README
+reference: install layout
+	$(SIGNOFF) sim signoff/honsa.toml conversion_reference --corner tt
 
 # 3000 decisions of the comparator at every corner, recorded in the
 # simulation cost note

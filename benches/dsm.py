@@ -7,6 +7,9 @@
     python3 benches/dsm.py conversion     2048 clocks at a -6 dBFS tone: SNDR, power
     python3 benches/dsm.py agreement      two tone periods: tone gain, x1 RMS
 
+--options adds simulator options after the sign-off ones, which they
+override (the reference record runs at reltol 1e-4 and trtol 7).
+
 Each writes its deck in $SIGNOFF_DIR around benches/dsm_stimulus.inc, with
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and exits non-zero when the run does
 not reach its stop time or its operating point fell back to a transient one.
@@ -64,12 +67,13 @@ MEASURES = {
 }
 
 
-def deck(bench, header, netlist):
+def deck(bench, header, netlist, options=""):
     record = RECORDS[bench]
     stimulus = (ROOT / "benches" / "dsm_stimulus.inc").read_text()
     stimulus = stimulus.replace(".include ../spice/honsa_dsm.spice", f'.include "{ROOT}/spice/honsa_dsm.spice"')
     return f"""* {bench} at {os.environ.get('SIGNOFF_CORNER', '?')}
 .include "{header}"
+{f".option {options}" if options else ""}
 .include "{netlist}"
 .param ftone   = {record['tone']!r}
 .param amp     = {record['amp']}
@@ -130,12 +134,13 @@ def figures(bench, folder, log, supply):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="benches/dsm.py")
     parser.add_argument("bench", choices=sorted(RECORDS))
+    parser.add_argument("--options", default="", help="ngspice options that override the sign-off ones")
     options = parser.parse_args(arguments)
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
     path = folder / f"{options.bench}.sp"
-    path.write_text(deck(options.bench, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    path.write_text(deck(options.bench, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], options.options))
     log = folder / f"{options.bench}.log"
     result = frontend.run(path, log)
     if not result.ok:

@@ -12,8 +12,9 @@ both coupling capacitors Cc (``xin_p``, ``xin_n``) to VCMI through
 ``xmcal_p`` and ``xmcal_n``, which also precharges Cc, and holds Cs1 and Cr
 idle. The FSM then waits a fixed number of clocks, searches the 6-bit trim
 from the most significant bit with one sinc-squared count of 1024 clocks a
-bit, runs a seventh count at the final code, and raises ``done`` one clock
-later, when ``cal`` falls and the input is released.
+bit, and runs a seventh count at the final code. It then releases ``cal``
+and the input, and raises ``done`` 1024 clocks later, once the coupling node
+has settled from the release.
 
 1. Sequence
 -----------
@@ -28,10 +29,10 @@ Bias start-up                       under 1
 Wait with ``cal`` asserted  1024    160
 Search, six counts          6144    960
 Count at the final code     1024    160
-Release and ``done``        1       0.16
+Release, wait, ``done``     1024    160
 ==========================  ======  =========
 
-The wait constant of the FSM is 1024 clocks.
+Both waits of the FSM are 1024 clocks.
 
 2. Wait before the search
 -------------------------
@@ -82,11 +83,21 @@ steps at up to 10 ns (simulation cost note, section 4), and reads 8.5 uV at
 ss_cold after 1024 clocks and 5.19 mV after 512 (``signoff sim
 signoff/honsa.toml refgen``, 2026-12-21).
 
-3. Enable to done
+3. Wait after release
+---------------------
+
+The calibration short stores the input's instantaneous value on Cc. A tone
+present at the release therefore leaves up to 0.4 V of differential error at
+the coupling node, which decays with the high-pass time constant of 19.5 us.
+After 1024 clocks (160 us, 8.2 time constants) 0.1 mV is left, so ``done``
+rises only then, and the residual offset is read from ``done`` onward with a
+tone applied.
+
+4. Enable to done
 -----------------
 
-Enable to ``done`` is the bias start-up plus 1024 + 7168 + 1 = 8193 clocks,
-that is 1280.2 us plus the start-up. The bias settles within 0.52 us at tt
-and 0.51 us at ss_cold (startup bench), so ``done`` rises 1280.7 us after
-``en``, 219 us inside the specification's 1.5 ms. Even the 40 us that the
-start-up row allows would give 1320.2 us.
+Enable to ``done`` is the bias start-up plus 1024 + 7168 + 1024 = 9216
+clocks, that is 1440.0 us plus the start-up. The bias settles within
+0.52 us at tt and 0.58 us at ss_hot (startup bench), so ``done`` rises
+1440.6 us after ``en``, 59 us inside the specification's 1.5 ms. Even the
+40 us that the start-up row allows would give 1480.0 us.

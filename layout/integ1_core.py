@@ -6,6 +6,8 @@
 
     python3 layout/integ1_core.py [--out build/layout/integ1_core.gds] [--png doc/layout.png]
 
+With --png it also writes a picture of the layout in the kit's colours.
+
 The kit's PCells (MIM units, MOSFETs) are generated one at a time by KLayout
 and placed as cells; every wire is drawn here. Units are in micrometres.
 """
@@ -839,12 +841,41 @@ def build(out):
     return (x1 - x0) * (y1 - y0)
 
 
+PICTURE_SCRIPT = """
+import pya
+view = pya.LayoutView()
+view.load_layout({gds!r}, 0)
+view.load_layer_props({colours!r})
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+view.save_image({png!r}, {width}, {height})
+"""
+
+
+def picture(gds, png, width=900, height=900):
+    """A PNG of the layout, drawn by KLayout with the kit's layer colours."""
+    colours = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+    with tempfile.TemporaryDirectory() as folder:
+        script = Path(folder) / "picture.py"
+        script.write_text(PICTURE_SCRIPT.format(gds=str(gds), colours=colours, png=str(png), width=width, height=height))
+        run = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True)
+    if run.returncode or not Path(png).is_file():
+        raise RuntimeError(f"picture: klayout exited {run.returncode}\n{run.stderr[-2000:]}")
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="layout/integ1_core.py")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "layout" / "integ1_core.gds")
+    parser.add_argument("--png", type=Path, help="also write a picture of the layout")
     options = parser.parse_args(arguments)
     area = build(options.out)
     print(f"{options.out}: {area:.0f} um2")
+    if options.png:
+        picture(options.out, options.png)
+        print(f"{options.png}: picture of the layout")
     return 0
 
 
