@@ -265,3 +265,52 @@ stays. The ota bench at all fourteen corners gives 52.61 dB at ss_hot_bcs
 and 53.45 dB at ff_hot_low, and the switches bench a trim carry of at least
 0.60 mV. The sources' higher gm raised the noise at ff_hot from 54.43 to
 55.14 uV (noise bench, fourteen corners).
+
+21. Drawn wiring on Cs1's bottom plate shortened the high-pass
+---------------------------------------------------------------
+
+The first drawn core gave a decay constant of 17.10 us at tt and 16.62 us at
+ff_hot on its extracted netlist (high-pass bench on the core), against
+19.4 us on the schematic and 16 us allowed. Every femtofarad on Cs1's bottom
+plate is charged to the coupling node in phase 1 and returned to VCMI in
+phase 2, so it is switched against Cc together with Cs1; the first layout
+put 140 fF there. Most of it came from grounded tracks drawn beside the
+bottom-plate tracks as shields, from tracks 0.25 um apart and from the
+island strips described in section 22. The tracks were spaced 1.5 um apart
+without shields, the rows of the main array were set 2.7 um apart instead of
+1.64 um, and the wiring fell to 63 fF on ``csb_p`` (72 fF switched in all,
+from the bench). Cc was then raised from 62.5 to 71.3 pF (nine units of
+72.6 um), so that Cc/(fs (Cs1 + 72 fF)) stays at 19.5 us: the bench reads
+19.18 to 19.69 us at the four corners.
+
+22. Island strips beside the bottom plates
+------------------------------------------
+
+The first unit brought its top plate to a Metal5 island as tall as the unit
+and 0.24 um from the bottom plate, so that every track under the row could
+reach it. Extracted alone, the trim unit then carried 1.96 fF from plate to
+plate beside its 2.66 fF MIM, and the main unit 2.1 fF: the trim steps would
+have grown by 74 %. A short island 1 um from the plate carries 0.21 fF
+(trim) and 0.64 fF (main); the top-plate tracks now run at the units'
+middle, where the islands are. The trim unit's MIM was then made 1.225 um
+instead of 1.28 um for its fringe; in the array a unit weighs 2.83 to
+3.03 fF (layout note, section 2).
+
+23. Trim arrays far from their switches
+---------------------------------------
+
+With the trim arrays beside the bottom of the main array, each bit's bottom
+plate ran about 250 um up to the trim switches, and bit 0 carried 39 fF of
+wiring on its 0.15 um switches. The switches bench on that extraction read a
+carry of 0.79 mV at tt against 0.68 mV on the schematic. Beside the switch
+rows bit 0 carries 24 fF, and the bench reads 0.64 mV at tt and 0.38 to
+0.69 mV over the corners.
+
+24. A floating dummy
+--------------------
+
+The trim array's inner dummy had its plates joined to each other but to
+nothing else, so the extracted netlist held a node that only capacitors
+reached. The high-pass bench's operating point failed with a singular
+matrix at that node and fell back to a transient one at every corner. The
+dummy now reaches the ring of its array on its own track.
