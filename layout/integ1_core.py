@@ -23,6 +23,7 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 GRID = 0.005
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 # ------------------------------------------------------------------------------
 # Layers
@@ -153,7 +154,9 @@ class Kit:
             path.unlink()
         script = self.folder / f"{key}.py"
         script.write_text(PCELL_SCRIPT.format(name=name, params=params, key=key, path=str(path)))
-        environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+        if not (KIT / "tech" / "sg13g2.lyt").is_file():
+            raise FileNotFoundError(f"no IHP SG13G2 KLayout technology under {KIT}")
+        environment = dict(os.environ, KLAYOUT_PATH=str(KIT))
         run = subprocess.run(["klayout", "-zz", "-r", str(script)], env=environment, capture_output=True, text=True)
         if run.returncode or not path.is_file():
             raise RuntimeError(f"PCell {key}: klayout exited {run.returncode}\n{run.stderr[-2000:]}")
@@ -857,7 +860,7 @@ view.save_image({png!r}, {width}, {height})
 
 def picture(gds, png, width=900, height=900):
     """A PNG of the layout, drawn by KLayout with the kit's layer colours."""
-    colours = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+    colours = str(KIT / "tech" / "sg13g2.lyp")
     with tempfile.TemporaryDirectory() as folder:
         script = Path(folder) / "picture.py"
         script.write_text(PICTURE_SCRIPT.format(gds=str(gds), colours=colours, png=str(png), width=width, height=height))
