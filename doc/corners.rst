@@ -118,7 +118,7 @@ crossed_soak_decision_time.
 3. Not run at the crossings
 ---------------------------
 
-The whole-modulator benches (conversion, agreement, highpass) and the
-mismatch run of the offset bench were not run at the crossings, because a
-single run costs 3 to 30 minutes. The blocks that they hold are covered
+The whole-modulator benches (conversion, agreement), the high-pass bench
+on the first integrator and the mismatch run of the offset bench were not
+run at the crossings, because a single run costs 2 to 30 minutes. The blocks that they hold are covered
 at every crossing by the benches above.

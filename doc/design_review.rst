@@ -42,6 +42,17 @@ S1     serious   During the search the input is DC and Cr stays      Cr is held 
                  leave 0.55 mV and the lower bits end at 1.22 mV     read with a tone applied, both rules of the FSM     the offset bench runs with Cr idle; the seventh
                  against 1 mV.                                       and the calibration bench still to be built         count and the tone read are listed under
                                                                                                                          honsa_cal in signoff/pending
+S2     serious   The calibration short stores the input's value on   A wait of 1024 clocks after the release before      calibration note, sections 3 and 4 (enable to
+                 Cc; a tone at release leaves up to 0.4 V at the     done (0.1 mV left); the residual is read from done  done 1440.6 us); the wait and the read are
+                 coupling node, decaying with 19.5 us, while done    onward with a tone applied                          rules of honsa_cal and model in signoff/pending;
+                 is already high.                                                                                        enable_to_done and residual_offset (pending)
+S3     serious   No row measures the drawn trim array's step or      The switches bench runs on the extracted core and   own rows trim_step, trim_carry (at most 0.8 mV),
+                 polarity; extra wiring at a unit's plate or         prints the levels at codes 0, 31, 32, 33 and 63 at  trim_range_low and trim_range_high on the
+                 swapped VTP and VTN would pass every row.           every corner; the model takes measured signed       extracted core, every corner; the weights are a
+                                                                     weights                                             rule of model in signoff/pending
+S4     moderate  The residual is seeded with Cs1 idle, so it omits   Each calibration sample also reads its offset with  residual_offset (pending); the reading is a rule
+                 Cs1's injection mismatch in conversion.             Cs1 switching and xin at VCMI (see D5); the charge  of the calibration bench and the model in
+                                                                     left over applies in conversion only                signoff/pending
 =====  ========  ==================================================  ==================================================  ==============================================
 
 2. Review of the first cut
@@ -59,7 +70,7 @@ Case   Severity  Failing case                                        Fix        
 C1     serious   Long transients stop with "timestep too small":     Every long transient that holds the comparator      tests/test_frontend.py (the frozen case stops
                  after a failed Newton attempt ngspice 45 retries    runs through honsa/frontend.py, which puts the      in clock 30 in the binary and runs to its end
                  from the failed iterate, and a NaN left there is    last accepted solution back before each retry       through the front end); the conversion,
-                 inherited by every smaller retry.                                                                       agreement, highpass and soak benches
+                 inherited by every smaller retry.                                                                       agreement and soak benches
 C2     serious   A clock costs 2.2 s, so the record needs 76 min.    reltol 1e-3 and trtol 60 with the front end,        simulation cost note, sections 2 to 4; open:
                                                                      judged by the tone gain and the soak; the forced-   at most 0.92 s a clock alone at tt (met);
                                                                      decision comparison misses its bound                open: the forced-decision bound
@@ -103,7 +114,53 @@ C14    serious   The SR latch parks between the rails when one       The compara
                                                                                                                          (make soak)
 =====  ========  ==================================================  ==================================================  ==============================================
 
-3. Checked and found sound
+3. Review of the corners and mismatch
+-------------------------------------
+
+The design after the corners work was reviewed again by reading its
+netlists, benches and notes and by runs of copied decks. The following table
+gives each case, its fix or the reason for none, and the run or row that
+covers it.
+
+=====  ========  ==================================================  ==================================================  ==============================================
+Case   Severity  Failing case                                        Fix                                                 Covered by
+=====  ========  ==================================================  ==================================================  ==============================================
+D1     serious   conversion_tt read 68.48 dB at the sign-off         No change to the row or its record. The record      conversion_tt; make reference, recorded in the
+                 settings where its own record read 74.28 dB at      also runs at reltol 1e-4 and trtol 7 (make          README with both figures
+                 reltol 1e-4 and trtol 7; one record decides it.     reference, outside CI) whenever the circuit
+                                                                     changes, and the README gives both figures
+D2     serious   The sign-off settings invert a small decision that  DECISION_D2                                         COVER_D2
+                 follows a large one of the same sign, and the
+                 soak never visits that case.
+D3     serious   S2 to S4 were in no file of the project.            Lines S2 to S4 in section 1; their rules in the     signoff/pending (honsa_cal, model,
+                                                                     pending rows of honsa_cal and model; the wait       residual_offset); calibration note
+                                                                     after release in the calibration note
+D4     moderate  Four pending rows named the shared notes and the    Removed: the notes and the plan now say what the    signoff/pending
+                 plan.                                               design does
+D5     serious   The planned split of the calibration offset reads   One transient of one netlist and seed a sample      residual_offset and model (pending), with the
+                 OTA1's whole offset as injection: a correct         reads OTA1's own offset Vos, R1 and R2;             readings and the formula in their rows
+                 sample at ss_cold would show 1.4 mV of residual.    q_cs1 = R2 - R1 - ((Cs1 + Cr)/Cs1) Vos at reltol
+                                                                     1e-4; the model applies Vos, q_cal and q_cs1 in
+                                                                     their states
+D6     serious   The CI budget does not close once the remaining     A table of CPU time by bench in the simulation      .ci/run prints wall time and CPU-minutes; the
+                 parts are built (about 200 to 210 CPU-minutes).     cost note, renewed with this change; the high-pass  simulation cost note, section 4
+                                                                     row on the first integrator alone with forced
+                                                                     decisions (391 against 568 CPU-seconds for the
+                                                                     four corners, figures within 0.04 us)
+D7     serious   The calibration FSM clocked after done costs 7.6    The FSM gates its own clock after done with the     honsa_cal and flow rows in signoff/pending
+                 to 13.8 uW against 9.27 uW of power margin.         kit's clock-gate cell; en low is an asynchronous
+                                                                     reset; the flow prints its power in the done state
+D8     moderate  A layout fault cannot be caught by a row that       Every probed net labelled on metal in the top       fault trim_dummy in signoff/honsa_core.toml,
+                 probes unlabelled nets, and a Cs1 unit slip cannot  cell; the planted fault types the trim map's inner  caught by lvs; cw_vg and cw_x1 in honsa_dsm and
+                 fail the high-pass row.                             dummy as bit 0, caught by LVS; the core's own wire  in the benches that hold the core with OTA1
+                                                                     estimates removed
+D9     serious   The trim weights have no path into the model that   Each calibration sample reads the step from code    trim_carry, every corner on the extracted core;
+                 fits the rules and the budget, and ideal weights    32 to 33; the model bench reads all six weights at  the weights are a rule of model in
+                 hide the carry.                                     each corner in one deck; trim_carry bounded at      signoff/pending
+                                                                     0.8 mV so that the residual budget closes
+=====  ========  ==================================================  ==================================================  ==============================================
+
+4. Checked and found sound
 --------------------------
 
 The following cases were worked through and needed no change: the high-pass

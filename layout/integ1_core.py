@@ -55,23 +55,25 @@ CC_GAP = 2.0
 # Common-centroid maps
 # ------------------------------------------------------------------------------
 # Main array, 12 x 11 units inside a ring of dummies. Every group is symmetric
-# about both centre lines, so a linear gradient moves all six alike. Rows of
-# Ci1 alternate between the sides, and Cs1 and Cd1 alternate unit by unit.
+# about both centre lines, so a linear gradient moves all six alike. p and n
+# alternate in pairs of Ci1 rows and in pairs of Cs1 and Cd1 units, which
+# keeps the two sides' top plates apart: every top plate on a summing node
+# that faces the other side's adds to both summing nodes.
 # S/s Cs1, D/d Cd1, I/i Ci1 (upper case p side), . dummy.
 MAIN_MAP = """
     .............
-    .IIIIIIIIIII.
+    .iiiiiiiiiii.
     .iiiiiiiiiii.
     .IIIIIIIIIII.
-    .iiiiiiiiiii.
-    .IDdDdIdDdDI.
-    .iSsSsisSsSi.
-    .iSsSsisSsSi.
-    .IDdDdIdDdDI.
-    .iiiiiiiiiii.
+    .IIIIIIIIIII.
+    .IDDddIddDDI.
+    .iSSssissSSi.
+    .iSSssissSSi.
+    .IDDddIddDDI.
+    .IIIIIIIIIII.
     .IIIIIIIIIII.
     .iiiiiiiiiii.
-    .IIIIIIIIIII.
+    .iiiiiiiiiii.
     .............
 """
 
@@ -404,7 +406,11 @@ def draw_main_array(top, unit, rows, x_centre, y_bottom, left, right, trunk_pitc
         groups = {MAIN_GROUPS[key] for key in line if key != "."}
         tops = [net for net in TOP_ORDER if net in {g[0] for g in groups}]
         bottoms = [net for net in BOTTOM_ORDER if net in {g[1] for g in groups}]
-        slot = {net: unit.middle + 0.6 * (k - (len(tops) - 1) / 2) for k, net in enumerate(tops)}
+        # p-side tracks from the bottom of the island, n-side ones from its
+        # top, so that the widest gap falls between the two sides
+        p_tops, n_tops = [net for net in tops if net.endswith("_p")], [net for net in tops if net.endswith("_n")]
+        slot = {net: unit.middle - 0.9 + 0.6 * k for k, net in enumerate(p_tops)}
+        slot |= {net: unit.middle + 0.9 - 0.6 * (len(n_tops) - 1 - k) for k, net in enumerate(n_tops)}
         slot |= {net: BOTTOM_SLOTS[k] for k, net in enumerate(sorted(bottoms, key=lambda n: n.startswith("x1")))}
         reach = {}
         for c, key in enumerate(line):
@@ -681,9 +687,9 @@ def build(out):
     # main array: Cs1, Cd1 and Ci1 of both sides
     rows = parse_map(MAIN_MAP)
     check_centroids(rows, MAIN_GROUPS)
-    # Rows 2.7 um apart rather than 1.64, for less plate-to-plate fringe on
-    # Cs1's bottom plate
-    unit = Unit(kit, "unit_main", MAIN_UNIT, island_half=0.85, row_gap=2.7)
+    # Rows 3.3 um apart rather than 1.64, for less fringe between the plates
+    # of neighbouring rows
+    unit = Unit(kit, "unit_main", MAIN_UNIT, island_half=1.05, row_gap=3.3)
     left = ["vg_p", "x1_p", "cst_p", "csb_p", "dtop_p", "dbot_p"]
     edge, main_tie, y_main, main_edges = draw_main_array(top, unit, rows, 0.0, 0.6, left, mirrored(left), 2.0)
     main_left = min(trunk.x for trunk in edge.values())

@@ -25,7 +25,7 @@ def test_trim_map_holds_binary_bits():
 
 def test_off_centre_group_is_refused():
     rows = core.parse_map(core.MAIN_MAP)
-    moved = [rows[0]] + [rows[1].replace("I", "S", 1)] + rows[2:]
+    moved = [rows[0]] + [rows[1].replace("i", "S", 1)] + rows[2:]
     with pytest.raises(ValueError, match="centroid"):
         core.check_centroids(moved, core.MAIN_GROUPS)
 
