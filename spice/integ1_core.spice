@@ -105,7 +105,7 @@ xct0_p    dtop_p tbot0_p cap_cmim w=1.225u l=1.225u         $ 1 unit, 2.66 fF
 xct0_n    dtop_n tbot0_n cap_cmim w=1.225u l=1.225u         $ as the p side
 xmi0      bitb0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmip0     bitb0 trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xmb01_p   tbot0_p trim0 rail1_p vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ 0.15 um
+xmb01_p   tbot0_p trim0 rail1_p vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ from its bit's capacitor
 xmb00_p   tbot0_p bitb0 rail0_p vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmb01_n   tbot0_n trim0 rail1_n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmb00_n   tbot0_n bitb0 rail0_n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -114,7 +114,7 @@ xct1_p    dtop_p tbot1_p trim_units2                        $ 2 units, 5.32 fF
 xct1_n    dtop_n tbot1_n trim_units2                        $ as the p side
 xmi1      bitb1 trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmip1     bitb1 trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xmb11_p   tbot1_p trim1 rail1_p vss sg13_lv_nmos w=0.19u l=0.13u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u   $ 0.19 um
+xmb11_p   tbot1_p trim1 rail1_p vss sg13_lv_nmos w=0.19u l=0.13u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u   $ from its bit's capacitor
 xmb10_p   tbot1_p bitb1 rail0_p vss sg13_lv_nmos w=0.19u l=0.13u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u
 xmb11_n   tbot1_n trim1 rail1_n vss sg13_lv_nmos w=0.19u l=0.13u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u
 xmb10_n   tbot1_n bitb1 rail0_n vss sg13_lv_nmos w=0.19u l=0.13u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u
@@ -123,7 +123,7 @@ xct2_p    dtop_p tbot2_p trim_units4                        $ 4 units, 10.6 fF
 xct2_n    dtop_n tbot2_n trim_units4                        $ as the p side
 xmi2      bitb2 trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmip2     bitb2 trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xmb21_p   tbot2_p trim2 rail1_p vss sg13_lv_nmos w=0.38u l=0.13u as=0.1292p ad=0.1292p ps=1.44u pd=1.44u   $ 0.38 um
+xmb21_p   tbot2_p trim2 rail1_p vss sg13_lv_nmos w=0.38u l=0.13u as=0.1292p ad=0.1292p ps=1.44u pd=1.44u   $ from its bit's capacitor
 xmb20_p   tbot2_p bitb2 rail0_p vss sg13_lv_nmos w=0.38u l=0.13u as=0.1292p ad=0.1292p ps=1.44u pd=1.44u
 xmb21_n   tbot2_n trim2 rail1_n vss sg13_lv_nmos w=0.38u l=0.13u as=0.1292p ad=0.1292p ps=1.44u pd=1.44u
 xmb20_n   tbot2_n bitb2 rail0_n vss sg13_lv_nmos w=0.38u l=0.13u as=0.1292p ad=0.1292p ps=1.44u pd=1.44u
@@ -132,7 +132,7 @@ xct3_p    dtop_p tbot3_p trim_units8                        $ 8 units, 21.3 fF
 xct3_n    dtop_n tbot3_n trim_units8                        $ as the p side
 xmi3      bitb3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmip3     bitb3 trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xmb31_p   tbot3_p trim3 rail1_p vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u   $ 0.75 um
+xmb31_p   tbot3_p trim3 rail1_p vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u   $ from its bit's capacitor
 xmb30_p   tbot3_p bitb3 rail0_p vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xmb31_n   tbot3_n trim3 rail1_n vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xmb30_n   tbot3_n bitb3 rail0_n vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
@@ -141,7 +141,7 @@ xct4_p    dtop_p tbot4_p trim_units16                       $ 16 units, 42.6 fF
 xct4_n    dtop_n tbot4_n trim_units16                       $ as the p side
 xmi4      bitb4 trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmip4     bitb4 trim4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xmb41_p   tbot4_p trim4 rail1_p vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ 1.5 um
+xmb41_p   tbot4_p trim4 rail1_p vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ from its bit's capacitor
 xmb40_p   tbot4_p bitb4 rail0_p vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmb41_n   tbot4_n trim4 rail1_n vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmb40_n   tbot4_n bitb4 rail0_n vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -150,7 +150,7 @@ xct5_p    dtop_p tbot5_p trim_units32                       $ 32 units, 85.2 fF
 xct5_n    dtop_n tbot5_n trim_units32                       $ as the p side
 xmi5      bitb5 trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmip5     bitb5 trim5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xmb51_p   tbot5_p trim5 rail1_p vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ 3 um
+xmb51_p   tbot5_p trim5 rail1_p vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ from its bit's capacitor
 xmb50_p   tbot5_p bitb5 rail0_p vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmb51_n   tbot5_n trim5 rail1_n vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmb50_n   tbot5_n bitb5 rail0_n vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
