@@ -23,7 +23,9 @@ band from a Hann-windowed periodogram (200 clocks resolve one bin there),
 as it is and less the part that follows x1 or its running sum and a
 straight line.
 
-    python3 benches/accuracy.py [--clocks 200] [--reference "method=gear reltol=1e-5 trtol=7"]
+    python3 benches/accuracy.py [--clocks 200] [--max-step 7e-9] [--reference "method=gear reltol=1e-5 trtol=7"]
+
+The largest step applies to the run at the sign-off settings alone.
 """
 
 import argparse
@@ -82,8 +84,9 @@ def pwl(bits, high, invert=False):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(header, netlist, options, bits, supply, name):
+def deck(header, netlist, options, bits, supply, name, max_step=None):
     stop = (len(bits) - 1) * TCLK + SAMPLE
+    limit = f" {max_step!r}" if max_step else ""
     return f"""* accuracy, {name}
 .include "{header}"
 .include "{netlist}"
@@ -143,7 +146,7 @@ vtrim5    trim5 0 {{vdd}}
 .ic v(cmfb1)=0.37 v(cmfb2)=0.24
 
 .save v(x1_p) v(x1_n)
-.tran {TCLK!r} {stop!r} {SAMPLE!r}
+.tran {TCLK!r} {stop!r} {SAMPLE!r}{limit}
 .control
 run
 linearize v(x1_p) v(x1_n)
@@ -196,6 +199,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="benches/accuracy.py")
     parser.add_argument("--clocks", type=int, default=200)
     parser.add_argument("--reference", default="method=gear reltol=1e-5 trtol=7")
+    parser.add_argument("--max-step", type=float, help="largest time step of the sign-off run, in seconds")
     options = parser.parse_args(arguments)
 
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -205,7 +209,7 @@ def main(arguments=None):
     for name, extra in (("signoff", ""), ("reference", options.reference)):
         path = folder / f"accuracy_{name}.sp"
         path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], extra or "seed=1",
-                             bits, supply, name))
+                             bits, supply, name, None if extra else options.max_step))
         result = frontend.run(path)
         if not result.ok:
             print(f"accuracy: {result.summary()}", file=sys.stderr)

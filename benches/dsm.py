@@ -50,8 +50,16 @@ SAVES = {
     "highpass":   "v(xdut.xin_p) v(xdut.xin_n)",
 }
 
+# ngspice skips the .meas lines of a run whose last step is clamped at the
+# stop time, which the front end accepts as complete. The power is therefore
+# measured in the control block, before linearize replaces the plot.
 CONTROL = {
-    "conversion": """linearize v(bs)
+    "conversion": """meas tran idd avg i(vdd) from={start!r} to={stop!r}
+meas tran irp avg i(vrp) from={start!r} to={stop!r}
+meas tran irn avg i(vrn) from={start!r} to={stop!r}
+let power_uw = -1e6*({supply}*idd + 0.9*irp + 0.1*irn)
+print power_uw
+linearize v(bs)
 wrdata bs.txt v(bs)""",
     "agreement": """linearize v(bs) v(xdut.x1_p) v(xdut.x1_n)
 wrdata bs.txt v(bs)
@@ -62,18 +70,16 @@ let xin = v(xdut.xin_p) - v(xdut.xin_n)
 wrdata xin.txt xin""",
 }
 
-MEASURES = {
-    "conversion": """.meas tran idd avg i(vdd) from={tsmp} to={tsmp + (count - 1)*tclk}
-.meas tran irp avg i(vrp) from={tsmp} to={tsmp + (count - 1)*tclk}
-.meas tran irn avg i(vrn) from={tsmp} to={tsmp + (count - 1)*tclk}
-.meas tran power_uw param='-1e6*(vdd*idd + 0.9*irp + 0.1*irn)'""",
-    "agreement": "",
-    "highpass": "",
-}
+TCLK = 1 / CLOCK_HZ
+FIRST_SAMPLE = 114e-9   # tsmp after the lead-in, as in dsm_stimulus.inc
 
 
-def deck(bench, header, netlist):
+def deck(bench, header, netlist, supply, max_step=None):
     record = RECORDS[bench]
+    start = record["lead"] * TCLK + FIRST_SAMPLE
+    stop = start + (record["clocks"] - 1) * TCLK
+    control = CONTROL[bench].format(start=start, stop=stop, supply=supply)
+    limit = f" {max_step!r}" if max_step else ""
     stimulus = (ROOT / "benches" / "dsm_stimulus.inc").read_text()
     stimulus = stimulus.replace(".include ../spice/honsa_dsm.spice", f'.include "{ROOT}/spice/honsa_dsm.spice"')
     return f"""* {bench} at {os.environ.get('SIGNOFF_CORNER', '?')}
@@ -88,11 +94,10 @@ def deck(bench, header, netlist):
 .param t_step  = {record['t_step']!r}
 {stimulus}
 .save {SAVES[bench]}
-.tran {{tclk}} {{tsmp + (count - 1)*tclk}} {{tsmp}}
-{MEASURES[bench]}
+.tran {{tclk}} {{tsmp + (count - 1)*tclk}} {{tsmp}}{limit}
 .control
 run
-{CONTROL[bench]}
+{control}
 quit
 .endc
 .end
@@ -142,12 +147,14 @@ def figures(bench, folder, log, supply):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="benches/dsm.py")
     parser.add_argument("bench", choices=sorted(RECORDS))
+    parser.add_argument("--max-step", type=float, help="largest time step in seconds, the fourth .tran argument")
     options = parser.parse_args(arguments)
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
     path = folder / f"{options.bench}.sp"
-    path.write_text(deck(options.bench, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    path.write_text(deck(options.bench, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], supply,
+                         options.max_step))
     log = folder / f"{options.bench}.log"
     result = frontend.run(path, log)
     if not result.ok:

@@ -13,6 +13,10 @@ it as phase 2 ends, and bs must hold the decision while the DAC selects are
 active in phase 2 of the next clock. The first LEAD decisions are not judged,
 because the operating point leaves the StrongARM and the output latch
 balanced between the rails.
+
+The random pattern (log-uniform from 3 uV to 30 mV) is the default. The
+sequence pattern alternates a large difference with a small one a clock
+later, as x2 lands near zero after a DAC step, and selects its own seed.
 """
 
 import argparse
@@ -28,7 +32,7 @@ sys.path.insert(0, str(ROOT))
 from honsa import frontend  # noqa: E402
 from sizing import soak_pattern  # noqa: E402
 
-PATTERN  = "comparator-soak"
+PATTERNS = {"random": "comparator-soak", "sequences": "comparator-soak-sequences"}
 TCLK     = 156.25e-9
 LEAD     = 4            # clocks before the first judged decision
 CHANGE   = 80e-9        # after the phase-1 edge, 2.4 ns into phase 2
@@ -40,11 +44,12 @@ LOW, HIGH = 0.1, 0.9    # settled output levels, fraction of the supply
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(header, netlist, decisions, options):
+def deck(header, netlist, decisions, options, kind="random", max_step=None):
     stop = (LEAD + decisions + 2) * TCLK - 2e-9
-    sources = soak_pattern.sources(PATTERN, LEAD + decisions + 2, TCLK + CHANGE)
+    sources = soak_pattern.sources(PATTERNS[kind], LEAD + decisions + 2, TCLK + CHANGE, kind=kind)
     extra = f".option {options}\n" if options else ""
-    return f"""* soak at {os.environ.get('SIGNOFF_CORNER', '?')}, {decisions} decisions
+    limit = f" 0 {max_step!r}" if max_step else ""
+    return f"""* soak at {os.environ.get('SIGNOFF_CORNER', '?')}, {decisions} decisions, {kind} pattern
 .include "{header}"
 .include "{netlist}"
 {extra}.param tclk = {TCLK!r}
@@ -117,7 +122,7 @@ cclk  clk  0  5f                                         $ wire estimate
 cbs   bs   0  5f                                         $ wire estimate
 cbsb  bsb  0  5f                                         $ wire estimate
 
-.tran {{tclk}} {stop!r}
+.tran {{tclk}} {stop!r}{limit}
 .control
 save v(bs) v(bsb) v(clk) v(p2d)
 run
@@ -168,8 +173,11 @@ def windows(time, select, supply):
     return [(start, ends[index]) for start, index in zip(starts, following) if index < len(ends)]
 
 
-def judge(time, bs, bsb, clock, select, supply, differences, first=LEAD + 1):
-    """Figures of a soak; differences[k] decides the bit read in the DAC window of clock first + k."""
+def judge(time, bs, bsb, clock, select, supply, differences, first=LEAD + 1, misses=None):
+    """Figures of a soak; differences[k] decides the bit read in the DAC window of clock first + k.
+
+    The index k of every wrong decision is appended to misses when a list is given.
+    """
     spans = {int(start // TCLK): (start, end) for start, end in windows(time, select, supply)}
     missing = [first + k for k in range(len(differences)) if first + k not in spans]
     if missing:
@@ -185,6 +193,8 @@ def judge(time, bs, bsb, clock, select, supply, differences, first=LEAD + 1):
         bit = np.interp((start + end) / 2, time, bs) > supply / 2
         if abs(difference) >= SMALLEST and bit != (difference > 0):
             wrong += 1
+            if misses is not None:
+                misses.append(k)
 
     edges = crossings(time, clock, supply / 2, True)
     delays = []
@@ -211,11 +221,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("--decisions", type=int, default=200)
     parser.add_argument("--options", default="", help="extra .option settings, as reltol=1e-3")
+    parser.add_argument("--pattern", choices=sorted(PATTERNS), default="random")
+    parser.add_argument("--max-step", type=float, help="largest time step in seconds, the fourth .tran argument")
     args = parser.parse_args()
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     path = folder / "soak.sp"
-    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], args.decisions, args.options))
+    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], args.decisions, args.options,
+                         args.pattern, args.max_step))
     result = frontend.run(path)
     if not result.ok:
         print(result.summary(), file=sys.stderr)
@@ -223,12 +236,17 @@ def main():
     print(result.summary())
 
     supply = float(os.environ["SIGNOFF_VDD"])
-    differences = soak_pattern.differences(PATTERN, LEAD + args.decisions + 2)[LEAD:LEAD + args.decisions]
+    pattern = soak_pattern.pattern(args.pattern, PATTERNS[args.pattern], LEAD + args.decisions + 2)
+    differences = pattern[LEAD:LEAD + args.decisions]
+    misses = []
     try:
-        figures = judge(*read(folder / "soak.txt"), supply, differences)
+        figures = judge(*read(folder / "soak.txt"), supply, differences, misses=misses)
     except ValueError as error:
         print(f"soak: {error}", file=sys.stderr)
         return 1
+    for k in misses:
+        print(f"wrong decision in clock {LEAD + 1 + k}: {differences[k] * 1e3:.3f} mV"
+              f" after {pattern[LEAD + k - 1] * 1e3:.3f} mV")
     print(f"seconds per clock: {result.seconds / (LEAD + args.decisions + 2):.3f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")

@@ -153,6 +153,26 @@ worst time from the comparator's clock edge to bs settled was 14.83 ns
 decisions were inverted by the time step, not by the circuit (design
 failures, section 14).
 
+Sequence soak. In the modulator x2 often lands a few millivolts from zero
+one clock after a large value, which the random soak seldom visits. The
+soak_sequence bench (``benches/soak.py --pattern sequences``, 240 decisions
+seeded by the name comparator-soak-sequences) alternates a difference of
+100 to 300 mV with one of 0.3 to 10 mV of either sign. Without a limit on
+the step, the sign-off settings gave 34, 27, 27 and 27 wrong decisions at
+tt, ss_cold, ss_hot and ff_hot, every one a small input after a large one
+of the same sign. At ss_cold and ff_hot, reltol 1e-4 with trtol 7 or 30 and
+a largest step of 2 to 10 ns at the sign-off tolerances gave none, while
+15 and 20 ns left 9 to 19 and reltol 1e-3 with trtol 7 left 4 to 7. The
+long transients therefore hold the step to 7 ns (``--max-step 7e-9`` in
+``signoff/honsa.toml``). The soak then gives no wrong decision at the four
+corners, nor in 600 decisions of another seed, and the 24-clock profile of
+section 2 takes 8617 iterations on the present circuit against 8142 without
+the limit (18.5 and 17.6 s of transient analysis in the least loaded pair
+of runs). With the limit, the conversion bench at tt read 77.89 dB and
+80.75 uW, 3000 decisions of the random soak at ss_hot took at most
+14.82 ns, and ``signoff sim signoff/honsa.toml accuracy --corner tt`` read
+802 and 85 uV, against 702 and 100 uV without the limit on the same blocks.
+
 4. Cost of the sign-off run
 ---------------------------
 

@@ -5,8 +5,15 @@
 """Differential input patterns for the comparator soak and its stop case.
 
 Each pattern is drawn from a generator seeded by a readable name, so that the
-same name gives the same pattern on every machine. Magnitudes are log-uniform
-between SMALLEST and LARGEST with a random sign.
+same name gives the same pattern on every machine. In the random pattern,
+magnitudes are log-uniform between SMALLEST and LARGEST with a random sign.
+
+The sequence pattern follows x2 in the modulator, which often lands a few
+millivolts from zero one clock after a large value, a DAC step (128 mV at x2)
+away. It alternates a large difference (uniform between LARGE_LOW and
+LARGE_HIGH, either sign) with a small one (log-uniform between FOLLOW_LOW and
+FOLLOW_HIGH), whose sign is drawn apart from the large one's, so that
+follow-ups of the same and of the opposite sign occur about equally often.
 """
 
 import argparse
@@ -22,17 +29,51 @@ PERIOD   = 156.25e-9
 EDGE     = 1e-9
 COMMON   = 0.55
 
+LARGE_LOW   = 100e-3
+LARGE_HIGH  = 300e-3
+FOLLOW_LOW  = 0.3e-3
+FOLLOW_HIGH = 10e-3
+
 
 def generator(name):
+    if not isinstance(name, str) or not any(character.isalpha() for character in name):
+        raise ValueError(f"pattern name {name!r} is not a readable name")
     digest = hashlib.sha256(name.encode()).digest()
     return np.random.default_rng(int.from_bytes(digest[:8], "little"))
 
 
+def checked(count):
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
+        raise ValueError(f"a pattern needs a whole number of clocks, not {count!r}")
+    return int(count)
+
+
 def differences(name, count):
     """count differences in volts, one a clock; a longer pattern starts with the shorter one."""
-    draws = generator(name).random((count, 2))
+    draws = generator(name).random((checked(count), 2))
     magnitude = SMALLEST * (LARGEST / SMALLEST) ** draws[:, 0]
     return np.where(draws[:, 1] < 0.5, -magnitude, magnitude)
+
+
+def sequences(name, count):
+    """count differences in volts, large at even clocks and small at odd ones; a longer pattern starts
+    with the shorter one."""
+    pairs = (checked(count) + 1) // 2
+    draws = generator(name).random((pairs, 4))
+    large = LARGE_LOW + (LARGE_HIGH - LARGE_LOW) * draws[:, 0]
+    small = FOLLOW_LOW * (FOLLOW_HIGH / FOLLOW_LOW) ** draws[:, 1]
+    large = np.where(draws[:, 2] < 0.5, -large, large)
+    small = np.where(draws[:, 3] < 0.5, -small, small)
+    return np.column_stack([large, small]).ravel()[:count]
+
+
+PATTERNS = {"random": differences, "sequences": sequences}
+
+
+def pattern(kind, name, count):
+    if kind not in PATTERNS:
+        raise ValueError(f"no pattern of kind {kind!r}; kinds are {', '.join(PATTERNS)}")
+    return PATTERNS[kind](name, count)
 
 
 def pwl(values, start, period=PERIOD, edge=EDGE):
@@ -44,9 +85,9 @@ def pwl(values, start, period=PERIOD, edge=EDGE):
     return " ".join(f"{time * 1e9:.4f}n {value:.9f}" for time, value in points)
 
 
-def sources(name, count, start, positive="xp_src", negative="xn_src", common=COMMON):
+def sources(name, count, start, positive="xp_src", negative="xn_src", common=COMMON, kind="random"):
     """Two PWL sources, common mode plus and minus half the difference."""
-    half = differences(name, count) / 2
+    half = pattern(kind, name, count) / 2
     lines = []
     for source, node, values in (("vxp", positive, common + half), ("vxn", negative, common - half)):
         points = pwl(values, start).split(" ")
@@ -62,11 +103,12 @@ def sources(name, count, start, positive="xp_src", negative="xn_src", common=COM
 # Include file
 # ------------------------------------------------------------------------------
 
-def include(name, count, start, out=None):
+def include(name, count, start, out=None, kind="random"):
     title = out.name if out else f"{name}.inc"
     command = f"python3 sizing/soak_pattern.py --name {name} --clocks {count} --start {start * 1e9:g}n"
+    command += f" --kind {kind}" if kind != "random" else ""
     command += f" --out {out}" if out else ""
-    values = differences(name, count)
+    values = pattern(kind, name, count)
     header = [
         "* " + "=" * 78,
         f"* {title:25s} Seeded comparator inputs, {count} clocks",
@@ -77,19 +119,20 @@ def include(name, count, start, out=None):
         f" common mode {COMMON} V, first change at {start * 1e9:g} ns.",
         "",
     ]
-    return "\n".join(header) + sources(name, count, start)
+    return "\n".join(header) + sources(name, count, start, kind=kind)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--name", required=True, help="pattern name, which seeds the generator")
     parser.add_argument("--clocks", type=int, required=True)
+    parser.add_argument("--kind", choices=sorted(PATTERNS), default="random")
     parser.add_argument("--start", default="30n", help="time of the first change, as 30n")
     parser.add_argument("--out", type=Path, help="include file to write (default: stdout)")
     args = parser.parse_args()
 
     start = float(args.start.rstrip("n")) * 1e-9
-    text = include(args.name, args.clocks, start, args.out)
+    text = include(args.name, args.clocks, start, args.out, args.kind)
     if args.out:
         args.out.write_text(text)
     else:

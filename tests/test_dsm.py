@@ -36,7 +36,18 @@ def test_decision_count_is_checked(tmp_path):
 
 
 def test_deck_carries_header_netlist_and_record():
-    text = dsm.deck("conversion", "/h/header.spice", "/h/cells.spice")
+    text = dsm.deck("conversion", "/h/header.spice", "/h/cells.spice", 1.2)
     assert '.include "/h/header.spice"' in text and '.include "/h/cells.spice"' in text
     assert ".param count   = 2048" in text and "power_uw" in text
     assert "../spice/honsa_dsm.spice" not in text
+    assert "{tsmp}\n" in text
+
+
+def test_power_window_is_the_record():
+    text = dsm.deck("conversion", "/h/header.spice", "/h/cells.spice", 1.08, max_step=7e-9)
+    line = next(line for line in text.splitlines() if line.startswith("meas tran idd"))
+    start, stop = (float(field.split("=")[1]) for field in line.split()[-2:])
+    assert start == pytest.approx(16 * 156.25e-9 + 114e-9)
+    assert stop - start == pytest.approx(2047 * 156.25e-9)
+    assert "-1e6*(1.08*idd" in text
+    assert "{tsmp} 7e-09\n" in text

@@ -94,3 +94,64 @@ def test_lead_in_edges_are_not_timed():
     bs = np.where(lead, SUPPLY * np.clip(time / (soak.LEAD * T), 0, 1), bs)
     figures = soak.judge(time, bs, bsb, clock, select, SUPPLY, np.array([2e-3, -2e-3, 2e-3]))
     assert figures["decision_time_ns"] < 5
+
+
+# ------------------------------------------------------------------------------
+# Sequence pattern
+# ------------------------------------------------------------------------------
+
+pattern = soak.soak_pattern
+SEQUENCES = soak.PATTERNS["sequences"]
+
+
+def test_sequences_alternate_large_and_small():
+    values = pattern.sequences(SEQUENCES, 400)
+    large, small = np.abs(values[0::2]), np.abs(values[1::2])
+    assert len(large) == len(small) == 200
+    assert np.all((large >= pattern.LARGE_LOW) & (large <= pattern.LARGE_HIGH))
+    assert np.all((small >= pattern.FOLLOW_LOW) & (small <= pattern.FOLLOW_HIGH))
+    same = np.sign(values[0::2]) == np.sign(values[1::2])
+    assert 60 < np.count_nonzero(same) < 140
+    assert np.count_nonzero(small >= soak.SMALLEST) > 100
+
+
+def test_sequences_repeat_and_extend():
+    longer = pattern.sequences(SEQUENCES, 31)
+    assert np.array_equal(pattern.sequences(SEQUENCES, 30), longer[:30])
+    assert len(longer) == 31
+    assert not np.array_equal(longer, pattern.sequences("comparator-soak-other", 31))
+
+
+def test_judged_decisions_start_with_a_large_one():
+    values = pattern.pattern("sequences", SEQUENCES, soak.LEAD + 240 + 2)[soak.LEAD:soak.LEAD + 240]
+    assert np.all(np.abs(values[0::2]) >= pattern.LARGE_LOW)
+    assert np.all(np.abs(values[1::2]) <= pattern.FOLLOW_HIGH)
+
+
+def test_random_pattern_is_unchanged_by_the_kind():
+    assert np.array_equal(pattern.pattern("random", "comparator-soak", 50),
+                          pattern.differences("comparator-soak", 50))
+
+
+@pytest.mark.parametrize("name", ["", "12345", 12345, None])
+def test_unreadable_name_fails(name):
+    with pytest.raises(ValueError, match="readable name"):
+        pattern.sequences(name, 10)
+
+
+@pytest.mark.parametrize("count", [0, -4, 2.5, "240", None])
+def test_garbled_count_fails(count):
+    with pytest.raises(ValueError, match="whole number"):
+        pattern.sequences(SEQUENCES, count)
+
+
+def test_unknown_kind_fails():
+    with pytest.raises(ValueError, match="no pattern"):
+        pattern.pattern("staircase", SEQUENCES, 10)
+
+
+def test_sequence_deck_holds_the_sequence_sources():
+    text = soak.deck("header.spice", "cells.spice", 10, "", kind="sequences", max_step=2e-9)
+    first = pattern.COMMON + pattern.sequences(SEQUENCES, soak.LEAD + 12)[0] / 2
+    assert f"vxp   xp_src 0 pwl(0.0000n {first:.9f}" in text
+    assert ".tran {tclk} " in text and " 0 2e-09\n" in text
