@@ -4,9 +4,10 @@
 * ==============================================================================
 * Decisions come from the bench as an alternating pattern. The trim levels
 * are read in the calibration state, as in the offset bench, from the drift
-* of x1 over 16 clocks at codes 32 and 33 (the trim step) and over 4 clocks
-* at codes 31, 0 and 63. The sampling gain of Cs1 compares the
-* charge held at the -6 dBFS peak with the charge held at a tenth of it.
+* of x1 over 16 clocks at codes 31, 32 and 33 (the carry and the step) and
+* over 4 clocks at codes 0 and 63 (the range). The sampling gain of Cs1
+* compares the charge held at the -6 dBFS peak with the charge held at a
+* tenth of it.
 * Clock k starts at tpre + k*tclk.
 
 * The residues and the sampling error are read to 0.1 mV on nodes near 0.5 V,
@@ -21,14 +22,14 @@
 .param trel   = {tpre + 3*tclk + 10n}
 .param tw32   = {tpre + 12*tclk + 60n}
 .param tw31   = {tpre + 28*tclk + 60n}
-.param tw33   = {tpre + 32*tclk + 60n}
-.param tw0    = {tpre + 48*tclk + 60n}
-.param tw63   = {tpre + 52*tclk + 60n}
-.param twend  = {tpre + 56*tclk + 60n}
-.param tfree  = {tpre + 56*tclk + 20n}
-.param tsmall = {tpre + 56*tclk + 110n}
-.param tbig   = {tpre + 57*tclk + 110n}
-.param tstop  = {tpre + 58*tclk + 90n}
+.param tw33   = {tpre + 44*tclk + 60n}
+.param tw0    = {tpre + 60*tclk + 60n}
+.param tw63   = {tpre + 64*tclk + 60n}
+.param twend  = {tpre + 68*tclk + 60n}
+.param tfree  = {tpre + 68*tclk + 20n}
+.param tsmall = {tpre + 68*tclk + 110n}
+.param tbig   = {tpre + 69*tclk + 110n}
+.param tstop  = {tpre + 70*tclk + 90n}
 
 * ------------------------------------------------------------------------------
 * Blocks
@@ -92,9 +93,9 @@ rbsb      bsb_src bsb 1k
 * at VCMI and clears the output difference while the loops settle.
 * Codes change early in phase 1, while every trim plate sits at VCMD.
 .param t31 = {tpre + 28*tclk + 10n}
-.param t33 = {tpre + 32*tclk + 10n}
-.param t0  = {tpre + 48*tclk + 10n}
-.param t63 = {tpre + 52*tclk + 10n}
+.param t33 = {tpre + 44*tclk + 10n}
+.param t0  = {tpre + 60*tclk + 10n}
+.param t63 = {tpre + 64*tclk + 10n}
 ven       en        0 {vdd}
 
 * The second integrator is held in its reset. Open loop, it would integrate
@@ -155,7 +156,7 @@ bcm2      0 cmfb2 i = time < trel ? 1m*(v(vbn2) + 0.5*(v(x2_p) + v(x2_n)) - v(vc
 .meas tran x1n_end  find v(x1_n) at={twend}
 .meas tran x1cm_mv  param='500*(x1p_w32 + x1n_w32)'
 .meas tran trim_level_32_mv param='1000*((x1p_w31 - x1n_w31) - (x1p_w32 - x1n_w32))/(16*a1)'
-.meas tran trim_level_31_mv param='1000*((x1p_w33 - x1n_w33) - (x1p_w31 - x1n_w31))/(4*a1)'
+.meas tran trim_level_31_mv param='1000*((x1p_w33 - x1n_w33) - (x1p_w31 - x1n_w31))/(16*a1)'
 .meas tran trim_level_33_mv param='1000*((x1p_w0 - x1n_w0) - (x1p_w33 - x1n_w33))/(16*a1)'
 .meas tran trim_level_0_mv  param='1000*((x1p_w63 - x1n_w63) - (x1p_w0 - x1n_w0))/(4*a1)'
 .meas tran trim_level_63_mv param='1000*((x1p_end - x1n_end) - (x1p_w63 - x1n_w63))/(4*a1)'
@@ -185,18 +186,18 @@ bcm2      0 cmfb2 i = time < trel ? 1m*(v(vbn2) + 0.5*(v(x2_p) + v(x2_n)) - v(vc
 * ------------------------------------------------------------------------------
 * Read 1 ns before the phase-1 edge. The top plate opens first, so the
 * charge that reaches the summing node is the one held at that moment.
-.meas tran cstp_small find v(xint1.cst_p) at={tpre + 57*tclk + 70n}
-.meas tran cstn_small find v(xint1.cst_n) at={tpre + 57*tclk + 70n}
-.meas tran csbp_small find v(xint1.csb_p) at={tpre + 57*tclk + 70n}
-.meas tran csbn_small find v(xint1.csb_n) at={tpre + 57*tclk + 70n}
-.meas tran xinp_small find v(xin_p)       at={tpre + 57*tclk + 70n}
-.meas tran xinn_small find v(xin_n)       at={tpre + 57*tclk + 70n}
-.meas tran cstp_big   find v(xint1.cst_p) at={tpre + 58*tclk + 70n}
-.meas tran cstn_big   find v(xint1.cst_n) at={tpre + 58*tclk + 70n}
-.meas tran csbp_big   find v(xint1.csb_p) at={tpre + 58*tclk + 70n}
-.meas tran csbn_big   find v(xint1.csb_n) at={tpre + 58*tclk + 70n}
-.meas tran xinp_big   find v(xin_p)       at={tpre + 58*tclk + 70n}
-.meas tran xinn_big   find v(xin_n)       at={tpre + 58*tclk + 70n}
+.meas tran cstp_small find v(xint1.cst_p) at={tpre + 69*tclk + 70n}
+.meas tran cstn_small find v(xint1.cst_n) at={tpre + 69*tclk + 70n}
+.meas tran csbp_small find v(xint1.csb_p) at={tpre + 69*tclk + 70n}
+.meas tran csbn_small find v(xint1.csb_n) at={tpre + 69*tclk + 70n}
+.meas tran xinp_small find v(xin_p)       at={tpre + 69*tclk + 70n}
+.meas tran xinn_small find v(xin_n)       at={tpre + 69*tclk + 70n}
+.meas tran cstp_big   find v(xint1.cst_p) at={tpre + 70*tclk + 70n}
+.meas tran cstn_big   find v(xint1.cst_n) at={tpre + 70*tclk + 70n}
+.meas tran csbp_big   find v(xint1.csb_p) at={tpre + 70*tclk + 70n}
+.meas tran csbn_big   find v(xint1.csb_n) at={tpre + 70*tclk + 70n}
+.meas tran xinp_big   find v(xin_p)       at={tpre + 70*tclk + 70n}
+.meas tran xinn_big   find v(xin_n)       at={tpre + 70*tclk + 70n}
 .meas tran xin_big_mv param='1000*(xinp_big - xinn_big)'
 .meas tran cs1_gain_small param='((csbp_small - cstp_small) - (csbn_small - cstn_small))/(xinp_small - xinn_small)'
 .meas tran cs1_gain_big   param='((csbp_big - cstp_big) - (csbn_big - cstn_big))/(xinp_big - xinn_big)'
