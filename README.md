@@ -5,9 +5,9 @@ Honsa is a microwatt second-order delta-sigma modulator on IHP SG13G2
 ultrasonic ranging chip. It is designed to convert a differential echo of up
 to 0.8 V peak over 20 to 50 kHz at a 6.4 MHz clock into a 1-bit stream, from
 a 1.08 to 1.32 V supply and from -10 to 70 C, and to trim its own offset at
-power-up; the table below says how much of that is shown so far. The echo
+power-up; the tables below say how much of that is shown so far. The echo
 is AC-coupled on chip: the sampling capacitor's switched-capacitor
-resistance against the 62.5 pF coupling capacitor sets the high-pass corner
+resistance against the 71.3 pF coupling capacitor sets the high-pass corner
 near 8 kHz, whatever the pseudo-resistors do.
 
 ## 1. Block diagram
@@ -23,7 +23,11 @@ near 8 kHz, whatever the pseudo-resistors do.
 
 The blocks are hand-written SPICE subcircuits in `spice/`, one a file, with
 the reason for each size beside the device. `spice/honsa_dsm.spice` is the
-transistor-level top. The comparator decides as phase 2 ends and writes bs
+transistor-level top. The first integrator core (`integ1_core`: Cc, the
+pseudo-resistors, the calibration short, Cs1, Cd1, Cr, Ci1, the trim arrays
+and their switches) is drawn by `layout/integ1_core.py`, and every bench
+that holds it simulates its extracted netlist; the other blocks are still
+schematics. The comparator decides as phase 2 ends and writes bs
 into a latch that is open only while p1 is high. The calibration FSM is not
 built yet, so the transistor benches drive `cal` and `trim` as the FSM holds
 them after `done`.
@@ -31,98 +35,134 @@ them after `done`.
 ## 2. Results
 
 The following table gives each row of the specification at its worst
-corner, on the schematic with junction areas and wire estimates, with its
-margin to the limit. Each figure comes from
-`signoff sim signoff/honsa.toml BENCH` at the corners of the locked limits
-(tt; ss, 1.08 V, -10 C and 70 C; ff, 1.32 V, 70 C), run on 2026-12-21 on the
-committed circuit; `signoff run` in `.ci/run` judges the same rows. Rows
+corner, with its margin to the limit and the view it was simulated on.
+"Core extracted" means the drawn first integrator core, extracted with
+capacitance by `signoff`, with every other block (OTA1 among them) as its
+schematic with junction areas and wire estimates. Each figure comes from
+`signoff run signoff/honsa.toml` on 2026-12-22 at the corners of the locked
+limits (tt; ss, 1.08 V, -10 C and 70 C; ff, 1.32 V, 70 C), on the committed
+circuit but for the switches bench, whose figures come from `signoff sim
+signoff/honsa.toml switches` on its committed version the same day. Rows
 marked open are not met or not built, and stand in `signoff/pending` with
 their reason.
 
-| Row | Limit | Worst figure | Worst corner | Margin | Bench | Status |
-|---|---|---|---|---|---|---|
-| conversion_tt, SNDR | at least 66 dB | 68.48 dB (2048 clocks, -6 dBFS at 40.625 kHz) | tt | 2.48 dB | conversion | met |
-| power, with the tone | at most 90 uW | 80.73 uW (VDD, VREFP and VREFN) | tt | 9.27 uW | conversion | met |
-| conversion, tone gain | -1 to 1 dB | -0.311 dB | ss_cold | 0.69 dB | agreement | met |
-| highpass, decay constant | at least 16 us | 19.40 us | ff_hot | 3.40 us | highpass | met |
-| noise, input-referred | at most 60 uV | 55.14 uV | ff_hot | 4.86 uV | noise | met |
-| offset_untrimmed, 3 sigma about the mean | within 18 mV | -2.58 mV (30 samples) | ss_cold | 15.42 mV | offset | met |
-| ota1_phase_margin | at least 60 deg | 69.48 deg | ss_cold | 9.48 deg | stability | met |
-| ota1_cm_phase_margin | at least 45 deg | 97.28 deg | ss_cold | 52.3 deg | stability | met |
-| ota2_phase_margin | at least 60 deg | 73.00 deg | ff_hot | 13.0 deg | stability | met |
-| ota2_cm_phase_margin | at least 45 deg | 83.09 deg | ss_cold | 38.1 deg | stability | met |
-| bias_startup | at most 40 us | 0.588 us | ss_hot | 39.4 us | startup | met |
-| model_agreement, sndr, peak_sndr | 10 %, 66 dB, 72 dB stretch | model not built | | | | open |
-| residual_offset, enable_to_done | 1 mV, 1500 us | calibration bench not built | | | | open |
-| logic_bench, logic_reset, flow_violations, flow_slack | zero, zero, zero, 0 ns | FSM and flow not built | | | | open |
+| Row | Limit | Worst figure | Worst corner | Margin | Bench | View | Status |
+|---|---|---|---|---|---|---|---|
+| conversion_tt, SNDR | at least 66 dB | 75.04 dB (2048 clocks, -6 dBFS at 40.625 kHz) | tt | 9.04 dB | conversion | core extracted | met |
+| power, with the tone | at most 90 uW | 81.48 uW (VDD, VREFP and VREFN) | tt | 8.52 uW | conversion | core extracted | met |
+| conversion, tone gain | -1 to 1 dB | -0.275 dB | ss_cold | 0.73 dB | agreement | core extracted | met |
+| highpass, decay constant | at least 16 us | 18.92 us | ff_hot | 2.92 us | highpass | core extracted | met |
+| highpass, drawn core alone (honsa_core) | at least 16 us | 19.33 us | ff_hot | 3.33 us | highpass_core | core extracted, sources around it | met |
+| noise, input-referred, an estimate | at most 60 uV | 57.13 uV | ff_hot | 2.87 uV | noise | core extracted, OTA1 schematic | met |
+| offset_untrimmed, 3 sigma about the mean | within 18 mV | 2.66 mV (30 samples) | ss_cold | 15.34 mV | offset | core extracted | met |
+| ota1_phase_margin | at least 60 deg | 73.01 deg | ss_cold | 13.0 deg | stability | core extracted | met |
+| ota1_cm_phase_margin | at least 45 deg | 96.72 deg | ss_cold | 51.7 deg | stability | core extracted | met |
+| ota2_phase_margin | at least 60 deg | 75.67 deg | ff_hot | 15.7 deg | stability | core extracted | met |
+| ota2_cm_phase_margin | at least 45 deg | 83.19 deg | ss_cold | 38.2 deg | stability | core extracted | met |
+| bias_startup | at most 40 us | 0.588 us | ss_hot | 39.4 us | startup | schematic | met |
+| model_agreement, sndr, peak_sndr | 10 %, 66 dB, 72 dB stretch | model not built | | | | | open |
+| residual_offset, enable_to_done | 1 mV, 1500 us | calibration bench not built | | | | | open |
+| logic_bench, logic_reset, flow_violations, flow_slack | zero, zero, zero, 0 ns | FSM and flow not built | | | | | open |
 
-The figures at every corner are listed in the following table.
+The figures at every corner are listed in the following table, from the
+same runs.
 
 | Row | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| conversion, tone gain (dB) | -0.216 | -0.311 | -0.242 | -0.222 |
-| highpass (us) | 19.45 | 19.46 | 19.50 | 19.40 |
-| noise (uV) | 47.54 | 44.33 | 50.84 | 55.14 |
-| offset_untrimmed, 3 sigma about the mean (mV) | -0.60 to 1.37 | -2.58 to 1.72 | -0.50 to 1.67 | -0.62 to 1.44 |
-| ota1_phase_margin (deg) | 77.03 | 69.48 | 73.49 | 74.58 |
+| conversion, tone gain (dB) | -0.215 | -0.275 | -0.232 | -0.214 |
+| highpass, first integrator (us) | 19.27 | 19.53 | 19.67 | 18.92 |
+| highpass, drawn core alone (us) | 19.61 | 19.80 | 19.82 | 19.33 |
+| noise (uV) | 49.26 | 45.70 | 52.52 | 57.13 |
+| offset_untrimmed, 3 sigma about the mean (mV) | -0.70 to 1.93 | -1.92 to 2.66 | -1.36 to 1.95 | -0.74 to 2.03 |
+| ota1_phase_margin (deg) | 78.60 | 73.01 | 76.76 | 76.36 |
 | bias_startup (us) | 0.52 | 0.58 | 0.59 | 0.52 |
+
+The conversion record at tt also runs at the reference setting of the
+simulation cost note (reltol 1e-4, trtol 7, no step limit) with `make
+reference`, outside CI, because a record at the sign-off settings can read
+several dB below the circuit (design review, D1). The row reads the record
+at the sign-off settings. REFERENCE_RESULT
+
+The drawn core is signed off on its own by `signoff run
+signoff/honsa_core.toml` (SIGNOFF PASS on 2026-12-22). Its figures are
+listed in the following table; the layout note gives the floorplan, the
+matching and the wiring.
+
+| Figure | Value |
+|---|---|
+| DRC, the kit's KLayout deck | no violation |
+| LVS, Magic and netgen | 371 devices and 38 ports match |
+| integ1_core.area_um2 | 206,262 um2 (two Cc arrays of 71.3 pF take 99,500 um2) |
+| integ1_core.wiring_fF | 2602 fF of extracted wiring (943 fF of it on the LNA sheets of Cc) |
+
+![Layout of the first integrator core](doc/layout.png)
 
 The project's own rows, which the locked limits do not hold, are given in
 the following table from the same runs. The last two lines come from
-`signoff/honsa_crossings.toml`, which holds crossed corners that the locked
-corners do not visit (`doc/corners.rst`). The soak figures come from runs
-made earlier the same day on the comparator and clock generator that are
-committed, which the OTA1 change of design failures, section 20 does not
-reach. `.ci/run` on a clean clone on 2026-12-21 read the same worst figure
-for every row of the first table of this section and of the following one.
+`signoff run signoff/honsa_crossings.toml`, which holds crossed corners that
+the locked corners do not visit (`doc/corners.rst`).
 
 | Row | Limit | Worst figure | Worst corner | Margin | Bench |
 |---|---|---|---|---|---|
 | soak_wrong_decisions, 200 decisions from 3 uV to 30 mV | none from 1 mV up | 0 | every corner | | soak |
 | soak_unsettled_outputs, bs between 10 and 90 % in phase 2 | none | 0 | every corner | | soak |
-| soak_decision_time, end of phase 2 to bs settled | at most 15 ns | 14.18 ns | ss_hot | 0.82 ns | soak |
-| cd1_residue_refp, refn and cd2_residue_refp, refn | within 0.4 mV | 0.153 mV | ss_cold | 0.25 mV | switches |
-| trim_carry and trim_step, codes 31 to 32 and 32 to 33 | 0.33 to 1 mV | 0.755 mV (carry) | ss_hot | 0.245 mV | switches |
-| trim_range_low and trim_range_high | at least 20 mV | 20.40 mV (code 63) | ss_cold | 0.40 mV | switches |
+| soak_decision_time, end of phase 2 to bs settled | at most 15 ns | 14.82 ns | ss_hot | 0.18 ns | soak |
+| soak_sequence_wrong_decisions, 120 large differences each followed by a small one | none from 1 mV up | 0 | every corner | | soak_sequence |
+| cd1_residue_refp, refn and cd2_residue_refp, refn | within 0.4 mV | 0.193 mV | ss_cold | 0.21 mV | switches |
+| trim_carry, codes 31 to 32 | 0.33 to 0.8 mV | 0.787 mV (0.468 at ss_cold) | ff_hot | 0.013 mV | switches |
+| trim_step, codes 32 to 33 | 0.33 to 1 mV | 0.532 mV | ff_hot | 0.20 mV | switches |
+| trim_range_low and trim_range_high | at least 20 mV | 20.66 mV (code 63) | ss_hot | 0.66 mV | switches |
 | cs1_sampling_gain at the -6 dBFS peak | within 0.1 % | 0.056 % | ss_cold | 0.044 % | switches |
 | ota1_swing_gain, outputs at +-0.18 V a side | at least 50 dB | 54.49 dB | ss_hot | 4.49 dB | ota |
-| vcmi_wait_error, after the 1024-clock calibration wait | within 0.1 mV | 0.0085 mV | ss_cold | 0.092 mV | refgen |
-| crossed_soak_*, as the soak rows | as the soak rows | 0, 0 and 10.37 ns | sf_hot_high | 4.6 ns | soak |
+| vcmi_wait_error, after the 1024-clock calibration wait | within 0.1 mV | 0.039 mV | ss_cold | 0.061 mV | refgen |
+| crossed_soak_*, as the soak rows | as the soak rows | 0, 0 and 10.73 ns | ff_hot_wcs | 4.27 ns | soak |
 | crossed_ota1_swing_gain | at least 50 dB | 52.61 dB | ss_hot_bcs | 2.61 dB | ota |
 
-The settling bench, which has no row, leaves 0.87% of the worst phase-2
+The trim levels come from the drift of x1 over 16 clocks at each code,
+read at reltol 1e-4, and the carry reads 0.69, 0.47, 0.70 and 0.79 mV at
+tt, ss_cold, ss_hot and ff_hot. The same bench at reltol 1e-5 read 0.65,
+0.56, 0.66 and 0.80 mV, and with its first window started 16 clocks later
+as well 0.64, 0.46, 0.63 and 0.68 mV (copies of the bench in build/,
+2026-12-22): the ff_hot figure near the bound comes from the first window's
+start, and the ss_cold one from the simulator's tolerance. The extracted
+capacitances put the carry at 0.78 (p) and 0.90 (n) of bit 0 (layout note,
+section 2). The bench runs at reltol 1e-4 for the CI's CPU time.
+
+The settling bench, which has no row, leaves 0.11 % of the worst phase-2
 charge (the -6 dBFS peak against the opposite bit, 0.3 pC a side) on the
-input capacitors at the end of phase 2 at ss_cold, 0.41% at ss_hot, 0.043%
-at tt and 0.002% at ff_hot (`signoff sim benches/crossings.toml settling`,
-whose first four corners are the locked ones; design failures, section 19).
+input capacitors at the end of phase 2 at tt, 1.36 % at ss_cold, 0.72 % at
+ss_hot and 0.010 % at ff_hot (`signoff sim benches/crossings.toml settling`
+at the four locked corners, 2026-12-22), against 0.04, 0.87, 0.41 and
+0.002 % on the schematic core: the drawn core's wiring on the summing
+nodes slows the settling.
 
 The spectrum of the conversion record at tt (Hann window, 2048 clocks, the
 band shaded) is in `doc/spectrum_tt.png`, a copy of the plot that the
-conversion bench writes and `make sim` leaves in `build/spectrum.png`, from
-the conversion run at tt of 2026-12-21 that gives the SNDR above. The same
-bench gave 71.07 dB before OTA1's PMOS sources went to the lower density
-(design failures, section 20). The band holds ten bins of the record and
-no harmonic of the tone; the 2.6 dB between the two runs was not traced
-further.
+conversion bench wrote in the run of 2026-12-22 above. The band holds ten
+bins of the record and no harmonic of the tone.
 
 ![Spectrum of the bitstream at tt](doc/spectrum_tt.png)
 
-The planted fault (NMOS cascodes of OTA1 drawn 5 um long) is caught by the
-ota1_phase_margin row (34.5 deg at ss_cold with the fault, stability bench).
-The comparator ran 3000 decisions at every corner (`make soak`, on the
-comparator and clock generator that are still committed) with no wrong
-decision and no unsettled output; the worst decision time was 14.83 ns at
-ss_hot.
+Two planted faults are caught. The NMOS cascodes of OTA1 drawn 5 um long
+fail ota1_phase_margin (41.3 deg at ss_cold, stability bench, core
+extracted). The trim map's inner dummy typed as a unit of bit 0 fails LVS
+of the drawn core (bit 0 of two units against one). Both are `[[fault]]`
+entries that `signoff run` applies to a copy.
 
 ## 3. Use
 
 Two commands cover the design:
 
 ```
-make sim      # installs the Python packages, runs the whole modulator at tt,
-              # prints SNDR and power, writes build/spectrum.png
-make check    # tests, then `signoff run` on every configuration in signoff/
+make sim      # installs the Python packages, draws the core, runs the whole
+              # modulator at tt, prints SNDR and power, writes build/spectrum.png
+make check    # tests, the core's layout, then `signoff run` on every
+              # configuration in signoff/
 ```
+
+`make layout` writes the core's GDS to `build/layout/integ1_core.gds`, and
+`make picture` renews `doc/layout.png`. `make reference` runs the
+conversion record at the reference setting (about two hours on one core).
 
 `make soak` runs the comparator for 3000 decisions at every corner,
 `make crossings` runs each block's shortest bench at the ten crossed
@@ -136,21 +176,26 @@ size from.
 The project needs ngspice 45 and its shared library libngspice (the long
 transients run through `honsa/frontend.py`, which restarts a retried
 Newton step from the last accepted solution), the IHP SG13G2 PDK under
-`$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest, and `signoff`, the
-sign-off command installed on the machine. `signoff run` judges every row
-against the locked limits in `signoff/honsa.limits.toml`; its last line is
-the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list.
+`$PDK_ROOT`, Python 3 with numpy, matplotlib, pytest and gdstk, KLayout
+(the kit's PCells and the picture), Magic and Netgen (which `signoff` runs
+for LVS and extraction), and `signoff`, the sign-off command installed on
+the machine. `signoff run` judges every row against the locked limits in
+`signoff/honsa.limits.toml` and, for the drawn core,
+`signoff/honsa_core.limits.toml`; its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is on the pending list.
 
 ## 5. Documents
 
-- `doc/design_review.rst`: failing cases found in the plan and in the first
-  cut, their fixes and the runs that cover them.
+- `doc/layout.rst`: the drawn first integrator core, its matching, its
+  wiring and its checks.
+- `doc/design_review.rst`: failing cases found in the plan, in the first
+  cut and in the corners work, their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met while building, with cause and fix.
 - `doc/simulation_cost.rst`: the cost of the whole modulator in ngspice, the
   front end and the numerical settings.
 - `doc/corners.rst`: the crossed corners and each block's worst figure there.
 - `doc/noise.rst`: the noise row, its contributions by device and mechanism,
   and the clocked weighting of the summing-node current.
-- `doc/calibration.rst`: the calibration sequence and the wait before the
-  search.
+- `doc/calibration.rst`: the calibration sequence, the waits before the
+  search and after the release.
