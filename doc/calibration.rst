@@ -37,8 +37,8 @@ Both waits of the FSM are 1024 clocks.
 2. Wait before the search
 -------------------------
 
-While ``cal`` is asserted VCMI carries both coupling capacitors, 125 pF in
-all, and the charge that brings ``xin`` to VCMI flows through the reference
+While ``cal`` is asserted VCMI carries both coupling capacitors, 142.6 pF
+in all, and the charge that brings ``xin`` to VCMI flows through the reference
 ladder. The search reads the sign of a count, so VCMI must have settled to
 within 0.1 mV of its final level when the first count starts. The ladder
 draws 2 uA, which puts 75 kOhm behind VCMI at tt, and the precharge then
@@ -82,6 +82,12 @@ The table comes from the bench with its step held to 2 ns. The bench now
 steps at up to 10 ns (simulation cost note, section 4), and reads 8.5 uV at
 ss_cold after 1024 clocks and 5.19 mV after 512 (``signoff sim
 signoff/honsa.toml refgen``, 2026-12-21).
+
+The table and that figure were read with the first plan's Cc of 62.5 pF.
+The drawn core's Cc of 71.3 pF (design failures, section 21) moves more
+charge through the ladder, and the bench reads 0.039 mV at ss_cold after
+1024 clocks, against 0.1 mV (``signoff run signoff/honsa.toml``,
+2026-12-22).
 
 3. Wait after release
 ---------------------

@@ -17,6 +17,11 @@ was run once at ten such crossings, outside CI, with ``make crossings``
 corners added). Where a block missed a row there, it was mended and the
 case kept as a row in ``signoff/honsa_crossings.toml``, which CI runs.
 
+The crossings below were run on the schematic core. ``make crossings`` now
+simulates the drawn core's extracted netlist, as the sign-off configuration
+that it includes does, and was not run again on it; the rows of
+``signoff/honsa_crossings.toml`` hold no part of the core.
+
 1. Crossings
 ------------
 

@@ -129,9 +129,12 @@ D1     serious   conversion_tt read 68.48 dB at the sign-off         No change t
                  settings where its own record read 74.28 dB at      also runs at reltol 1e-4 and trtol 7 (make          README with both figures
                  reltol 1e-4 and trtol 7; one record decides it.     reference, outside CI) whenever the circuit
                                                                      changes, and the README gives both figures
-D2     serious   The sign-off settings invert a small decision that  DECISION_D2                                         COVER_D2
-                 follows a large one of the same sign, and the
-                 soak never visits that case.
+D2     serious   The sign-off settings invert a small decision that  A second soak whose pattern alternates a large      own row soak_sequence_wrong_decisions, every
+                 follows a large one of the same sign, and the       difference (100 to 300 mV) with a small one (0.3    corner (0 of 240); the tolerance search in the
+                 soak never visits that case.                        to 10 mV), both signs: 27 to 34 wrong decisions     simulation cost note, section 3; the forced-
+                                                                     at the sign-off settings. The long transients       decision comparison rerun on the extracted core
+                                                                     hold the step to 7 ns, which gives none at every    (646 uV against 25.8 uV, still pending as
+                                                                     corner for 6 % more iterations a clock              simulator_accuracy)
 D3     serious   S2 to S4 were in no file of the project.            Lines S2 to S4 in section 1; their rules in the     signoff/pending (honsa_cal, model,
                                                                      pending rows of honsa_cal and model; the wait       residual_offset); calibration note
                                                                      after release in the calibration note

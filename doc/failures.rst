@@ -314,3 +314,18 @@ nothing else, so the extracted netlist held a node that only capacitors
 reached. The high-pass bench's operating point failed with a singular
 matrix at that node and fell back to a transient one at every corner. The
 dummy now reaches the ring of its array on its own track.
+
+25. Summing-node wiring raised the noise
+---------------------------------------
+
+The first drawn core alternated the rows of Ci1 between the sides and Cs1
+and Cd1 unit by unit, so most top plates faced a top plate of the other
+side. Those plates, 1.64 um apart on TopMetal1, put 31 fF between
+``vg_p`` and ``vg_n`` and about 20 fF between each other pair of summing-node
+nets of the two sides, and a capacitor between the two summing nodes counts
+twice for each. With the rest of the wiring the noise bench read 58.96 uV at
+ff_hot on the extracted core, 1.04 uV inside the 60 uV limit. Ci1's rows
+and Cs1's and Cd1's units now go in pairs of one side, the rows are 3.3 um
+apart instead of 2.7 um, and the top-plate tracks of the two sides under a
+row run 1.2 um apart: ``vg_p`` to ``vg_n`` fell to 9.5 fF, and the bench reads
+57.13 uV at ff_hot. Every group is still symmetric about both centre lines.

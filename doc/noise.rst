@@ -36,7 +36,7 @@ The echo reaches the coupling node through the high-pass that Cs1, as a
 switched-capacitor resistor, forms against Cc. ``honsa/noise.py`` divides
 the density at each frequency by the magnitude of that high-pass,
 2 pi f tau / sqrt(1 + (2 pi f tau)^2), with tau = Cc/(fs Cs1) = 19.5 us
-(Cc = 62.5 pF). This raises the density by 8.0 % at 20 kHz and by 1.3 % at
+(Cc = 62.5 pF on the schematic core). This raises the density by 8.0 % at 20 kHz and by 1.3 % at
 50 kHz, and the circuit part by about 3.5 %.
 
 The kT/C part counts Cs1, Cd1, the whole trim array and Cr on both sides in
@@ -62,7 +62,32 @@ ss_hot     41.84 uV     28.88 uV      50.84 uV   9.16 uV
 ff_hot     46.97 uV     28.88 uV      55.14 uV   4.86 uV
 =========  ===========  ============  =========  ============
 
-The row is met at every corner with at least 4.86 uV of margin. With OTA1
+The row is met at every corner with at least 4.86 uV of margin on the
+schematic core.
+
+The drawn core adds its wiring to the summing nodes: about 180 fF on
+``vg``, 120 fF on ``dtop`` and 55 fF on ``cst`` a side (layout note,
+section 3), all of which OTA1's noise sees against Cs1. On the extracted
+core, with every other block schematic, the bench reads the figures in the
+following table (``signoff run signoff/honsa.toml``, 2026-12-22).
+
+=========  ===========  ============  =========  ============
+Corner     Circuit      kT/C          Total      Margin
+=========  ===========  ============  =========  ============
+tt         41.19 uV     27.01 uV      49.26 uV   10.74 uV
+ss_cold    38.07 uV     25.29 uV      45.70 uV   14.30 uV
+ss_hot     43.87 uV     28.88 uV      52.52 uV   7.48 uV
+ff_hot     49.29 uV     28.88 uV      57.13 uV   2.87 uV
+=========  ===========  ============  =========  ============
+
+The margin at ff_hot is 0.13 uV short of the 3 uV that the design aims at;
+the row itself is met. The first drawn core, whose Ci1 rows alternated side
+by side, read 58.96 uV there (design failures, section 25). The high-pass
+referral now uses the drawn decay constant, Cc/(fs (Cs1 + 72 fF)) with Cc of
+71.3 pF, 19.48 us. The contributions below come from the schematic core;
+the extracted netlist renumbers the core's devices, so a breakdown of it
+names them by number (run it with ``signoff sim ... --schematic`` for the
+names). With OTA1
 at its earlier 18 uA the same bench read 57.03 uV at ff_hot (2.97 uV of
 margin); the larger tail current lowers the channel thermal noise of the
 input pair and the weight of the fold-side devices against its gm. With the
