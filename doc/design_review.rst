@@ -125,8 +125,8 @@ covers it.
 =====  ========  ==================================================  ==================================================  ==============================================
 Case   Severity  Failing case                                        Fix                                                 Covered by
 =====  ========  ==================================================  ==================================================  ==============================================
-D1     serious   conversion_tt read 68.48 dB at the sign-off         No change to the row or its record. The record      conversion_tt; make reference, recorded in the
-                 settings where its own record read 74.28 dB at      also runs at reltol 1e-4 and trtol 7 (make          README with both figures
+D1     serious   conversion_tt read 68.48 dB at the sign-off         No change to the row or its record. The record      conversion_tt (75.04 dB); make reference on the
+                 settings where its own record read 74.28 dB at      also runs at reltol 1e-4 and trtol 7 (make          extracted core, 75.26 dB, both in the README
                  reltol 1e-4 and trtol 7; one record decides it.     reference, outside CI) whenever the circuit
                                                                      changes, and the README gives both figures
 D2     serious   The sign-off settings invert a small decision that  A second soak whose pattern alternates a large      own row soak_sequence_wrong_decisions, every

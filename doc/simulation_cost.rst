@@ -300,3 +300,20 @@ The three benches agree within 0.06 us, against a margin of 3.4 us to the
 limit of 16 us. The whole-modulator bench took 568 CPU-seconds here
 against 852 in the CI run, so the CI time of the smaller one is expected
 near 590 CPU-seconds rather than measured.
+
+5. The drawn core
+-----------------
+
+Every bench that holds the first integrator core simulates its extracted
+netlist: 93 MOSFETs, 402 MIM units (124 of them dummies with both plates on
+vss, which ngspice still solves) and 959 wiring capacitors. Each MIM unit
+of the kit's model has an inner node behind its series resistance, so the
+core holds about 400 more nodes than before, but the devices' evaluation
+still sets the cost of a Newton iteration. The conversion record at tt on
+the first extracted core, before the 7 ns largest step, took 131488
+accepted steps and 2112 s; on the committed core with the step limit it
+took 151045 accepted steps and 2183 s (``signoff run signoff/honsa.toml``,
+2026-12-22, with other runs on the machine), against 2430 s in the CI run
+of section 4 on the schematic core.
+
+CPU_TABLE

@@ -81,7 +81,11 @@ The conversion record at tt also runs at the reference setting of the
 simulation cost note (reltol 1e-4, trtol 7, no step limit) with `make
 reference`, outside CI, because a record at the sign-off settings can read
 several dB below the circuit (design review, D1). The row reads the record
-at the sign-off settings. REFERENCE_RESULT
+at the sign-off settings. On the committed circuit the reference record read
+75.26 dB and 81.44 uW (553206 accepted steps, 8199 s of analysis, `make
+reference` on 2026-12-22), against 75.04 dB and 81.48 uW at the sign-off
+settings: with the 7 ns largest step the two settings differ by 0.22 dB,
+where the review had found 5.8 dB without it.
 
 The drawn core is signed off on its own by `signoff run
 signoff/honsa_core.toml` (SIGNOFF PASS on 2026-12-22). Its figures are
