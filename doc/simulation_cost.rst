@@ -316,4 +316,33 @@ took 151045 accepted steps and 2183 s (``signoff run signoff/honsa.toml``,
 2026-12-22, with other runs on the machine), against 2430 s in the CI run
 of section 4 on the schematic core.
 
-CPU_TABLE
+``.ci/run`` on a clean clone of 9c9ef01 (2026-12-22, empty HOME) ended
+green in 2253 s and used 136.5 CPU-minutes, against 150 allowed. The
+following table gives where the time went, by bench, from the first to the
+last file written in each run's folder (each run uses one core, so this is
+its CPU time but for the waits of a loaded machine). The sign-off run of
+signoff/honsa.toml took 1945 s of wall time on eight cores.
+
+===================================  =====  ============
+Bench                                Runs   Seconds
+===================================  =====  ============
+offset (signoff/honsa.toml)          120    2025
+conversion                           1      1942
+agreement                            4      1688
+switches                             4      577
+highpass (first integrator)          4      519
+refgen                               4      269
+soak_sequence                        4      260
+soak                                 4      202
+startup, ota, stability, noise       16     152
+highpass_core (signoff/honsa_core)   4      166
+DRC, LVS, extraction of the core              about 20
+layout fault (PCells and LVS)        1      69
+crossings (soak, ota)                4      107
+the layout build and the tests                about 120
+===================================  =====  ============
+
+The benches of signoff/honsa.toml sum to 7633 s, 127.2 minutes. The high-pass
+row on the first integrator cost 519 s against 852 s on the whole
+modulator, and the 7 ns largest step added about 6 % to the long
+transients.

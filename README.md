@@ -39,12 +39,10 @@ corner, with its margin to the limit and the view it was simulated on.
 "Core extracted" means the drawn first integrator core, extracted with
 capacitance by `signoff`, with every other block (OTA1 among them) as its
 schematic with junction areas and wire estimates. Each figure comes from
-`signoff run signoff/honsa.toml` on 2026-12-22 at the corners of the locked
-limits (tt; ss, 1.08 V, -10 C and 70 C; ff, 1.32 V, 70 C), on the committed
-circuit but for the switches bench, whose figures come from `signoff sim
-signoff/honsa.toml switches` on its committed version the same day. Rows
-marked open are not met or not built, and stand in `signoff/pending` with
-their reason.
+`signoff run signoff/honsa.toml` in `.ci/run` on a clean clone of 9c9ef01
+(2026-12-22, 136.5 CPU-minutes, 2253 s) at the corners of the locked
+limits (tt; ss, 1.08 V, -10 C and 70 C; ff, 1.32 V, 70 C). Rows marked open
+are not met or not built, and stand in `signoff/pending` with their reason.
 
 | Row | Limit | Worst figure | Worst corner | Margin | Bench | View | Status |
 |---|---|---|---|---|---|---|---|
@@ -88,7 +86,7 @@ settings: with the 7 ns largest step the two settings differ by 0.22 dB,
 where the review had found 5.8 dB without it.
 
 The drawn core is signed off on its own by `signoff run
-signoff/honsa_core.toml` (SIGNOFF PASS on 2026-12-22). Its figures are
+signoff/honsa_core.toml` (SIGNOFF PASS in the same CI run). Its figures are
 listed in the following table; the layout note gives the floorplan, the
 matching and the wiring.
 
@@ -102,7 +100,7 @@ matching and the wiring.
 ![Layout of the first integrator core](doc/layout.png)
 
 The project's own rows, which the locked limits do not hold, are given in
-the following table from the same runs. The last two lines come from
+the following table from the same CI run. The last two lines come from
 `signoff run signoff/honsa_crossings.toml`, which holds crossed corners that
 the locked corners do not visit (`doc/corners.rst`).
 
@@ -142,7 +140,8 @@ nodes slows the settling.
 
 The spectrum of the conversion record at tt (Hann window, 2048 clocks, the
 band shaded) is in `doc/spectrum_tt.png`, a copy of the plot that the
-conversion bench wrote in the run of 2026-12-22 above. The band holds ten
+conversion bench wrote in a sign-off run of the same circuit on 2026-12-22,
+which read the same SNDR. The band holds ten
 bins of the record and no harmonic of the tone.
 
 ![Spectrum of the bitstream at tt](doc/spectrum_tt.png)
