@@ -58,7 +58,7 @@ rlna_p  lna   lna_p 1k
 rlna_n  lna   lna_n 1k
 vcal    cal   0 pwl(0 0 {tcal} 0 {tcal + 1n} {vdd} {trel} {vdd} {trel + 1n} 0)
 
-xcc_p   xin_p lna_p cap_cmim w=218u l=218u ic={xin_start - 0.6}
+xcc_p   xin_p lna_p cap_cmim w=218u l=218u ic={xin_start - 0.6}   $ 71.3 pF, Cc in one instance
 xcc_n   xin_n lna_n cap_cmim w=218u l=218u ic={xin_start - 0.6}
 xmpr1_p xin_p xin_p prm_p prm_p sg13_lv_pmos w=0.3u l=5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmpr2_p vcmi  vcmi  prm_p prm_p sg13_lv_pmos w=0.3u l=5u as=0.1p ad=0.1p ps=1.28u pd=1.28u

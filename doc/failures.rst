@@ -291,7 +291,7 @@ and 0.24 um from the bottom plate, so that every track under the row could
 reach it. Extracted alone, the trim unit then carried 1.96 fF from plate to
 plate beside its 2.66 fF MIM, and the main unit 2.1 fF: the trim steps would
 have grown by 74 %. A short island 1 um from the plate carries 0.21 fF
-(trim) and 0.64 fF (main); the top-plate tracks now run at the units'
+(trim) and 0.70 fF (main); the top-plate tracks now run at the units'
 middle, where the islands are. The trim unit's MIM was then made 1.225 um
 instead of 1.28 um for its fringe; in the array a unit weighs 2.83 to
 3.03 fF (layout note, section 2).
@@ -303,8 +303,9 @@ With the trim arrays beside the bottom of the main array, each bit's bottom
 plate ran about 250 um up to the trim switches, and bit 0 carried 39 fF of
 wiring on its 0.15 um switches. The switches bench on that extraction read a
 carry of 0.79 mV at tt against 0.68 mV on the schematic. Beside the switch
-rows bit 0 carries 24 fF, and the bench reads 0.64 mV at tt and 0.38 to
-0.69 mV over the corners.
+rows bit 0 carries 24 fF, and the bench then read 0.64 mV at tt and 0.38 to
+0.69 mV over the corners. On the final core, with code 31 read over 16
+clocks, it reads 0.47 to 0.79 mV (README).
 
 24. A floating dummy
 --------------------

@@ -101,7 +101,7 @@ xmt0lp_n  rail0_n p2db vtn  vcmd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p p
 * 0.15 um minimum. The switches are static, so width costs no clock load;
 * at VTP the NMOS is 100 kOhm/um at ss_cold. Each bit's inverter is minimum.
 
-xct0_p    dtop_p tbot0_p cap_cmim w=1.225u l=1.225u         $ 1 unit, 2.66 fF
+xct0_p    dtop_p tbot0_p cap_cmim w=1.225u l=1.225u         $ 1 unit
 xct0_n    dtop_n tbot0_n cap_cmim w=1.225u l=1.225u         $ as the p side
 xmi0      bitb0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmip0     bitb0 trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -110,7 +110,7 @@ xmb00_p   tbot0_p bitb0 rail0_p vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.
 xmb01_n   tbot0_n trim0 rail1_n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmb00_n   tbot0_n bitb0 rail0_n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-xct1_p    dtop_p tbot1_p trim_units2                        $ 2 units, 5.32 fF
+xct1_p    dtop_p tbot1_p trim_units2                        $ 2 units
 xct1_n    dtop_n tbot1_n trim_units2                        $ as the p side
 xmi1      bitb1 trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmip1     bitb1 trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -119,7 +119,7 @@ xmb10_p   tbot1_p bitb1 rail0_p vss sg13_lv_nmos w=0.19u l=0.13u as=0.0646p ad=0
 xmb11_n   tbot1_n trim1 rail1_n vss sg13_lv_nmos w=0.19u l=0.13u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u
 xmb10_n   tbot1_n bitb1 rail0_n vss sg13_lv_nmos w=0.19u l=0.13u as=0.0646p ad=0.0646p ps=1.06u pd=1.06u
 
-xct2_p    dtop_p tbot2_p trim_units4                        $ 4 units, 10.6 fF
+xct2_p    dtop_p tbot2_p trim_units4                        $ 4 units
 xct2_n    dtop_n tbot2_n trim_units4                        $ as the p side
 xmi2      bitb2 trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmip2     bitb2 trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -128,7 +128,7 @@ xmb20_p   tbot2_p bitb2 rail0_p vss sg13_lv_nmos w=0.38u l=0.13u as=0.1292p ad=0
 xmb21_n   tbot2_n trim2 rail1_n vss sg13_lv_nmos w=0.38u l=0.13u as=0.1292p ad=0.1292p ps=1.44u pd=1.44u
 xmb20_n   tbot2_n bitb2 rail0_n vss sg13_lv_nmos w=0.38u l=0.13u as=0.1292p ad=0.1292p ps=1.44u pd=1.44u
 
-xct3_p    dtop_p tbot3_p trim_units8                        $ 8 units, 21.3 fF
+xct3_p    dtop_p tbot3_p trim_units8                        $ 8 units
 xct3_n    dtop_n tbot3_n trim_units8                        $ as the p side
 xmi3      bitb3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmip3     bitb3 trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -137,7 +137,7 @@ xmb30_p   tbot3_p bitb3 rail0_p vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.
 xmb31_n   tbot3_n trim3 rail1_n vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xmb30_n   tbot3_n bitb3 rail0_n vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
-xct4_p    dtop_p tbot4_p trim_units16                       $ 16 units, 42.6 fF
+xct4_p    dtop_p tbot4_p trim_units16                       $ 16 units
 xct4_n    dtop_n tbot4_n trim_units16                       $ as the p side
 xmi4      bitb4 trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmip4     bitb4 trim4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -146,7 +146,7 @@ xmb40_p   tbot4_p bitb4 rail0_p vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51
 xmb41_n   tbot4_n trim4 rail1_n vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmb40_n   tbot4_n bitb4 rail0_n vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-xct5_p    dtop_p tbot5_p trim_units32                       $ 32 units, 85.2 fF
+xct5_p    dtop_p tbot5_p trim_units32                       $ 32 units
 xct5_n    dtop_n tbot5_n trim_units32                       $ as the p side
 xmi5      bitb5 trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmip5     bitb5 trim5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -214,7 +214,7 @@ xu7       plus minus main_units2
 .ends main_units50
 
 .subckt trim_units2 plus minus
-xu1       plus minus cap_cmim w=1.225u l=1.225u                  $ 2.662 fF, the trim's unit
+xu1       plus minus cap_cmim w=1.225u l=1.225u                  $ 2.45 fF, 2.66 fF with its drawn fringe
 xu2       plus minus cap_cmim w=1.225u l=1.225u
 .ends trim_units2
 
