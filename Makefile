@@ -9,7 +9,7 @@ RUN     := build/signoff/honsa.sim.conversion/spec/conversion/tt
 CROSSED := ss_cold_high,ff_hot_low,ff_cold_low,sf_cold_low,fs_cold_low,sf_hot_high,fs_hot_high,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
 BLOCKS  := comparator clkgen startup soak ota stability noise switches settling refgen
 
-.PHONY: all install tables sizing layout picture sim reference soak accuracy crossings test check clean
+.PHONY: all install tables sizing layout picture model sim reference model-check soak accuracy crossings test check clean
 
 all: check
 
@@ -42,6 +42,14 @@ picture: install
 	$(PYTHON) layout/integ1_core.py --out build/layout/integ1_core.gds --png doc/layout.png
 
 # ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+# The benches use this build while it is newer than the model's sources, and
+# otherwise build their own.
+model:
+	$(PYTHON) -c "from honsa import model; print(model.build(prefer_built=False))"
+
+# ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
 sim: install layout
@@ -52,6 +60,13 @@ sim: install layout
 # The conversion record at reltol 1e-4 and trtol 7, recorded in the README
 reference: install layout
 	$(SIGNOFF) sim signoff/honsa.toml conversion_reference --corner tt
+
+# The model without its noise against the conversion records at the sign-off
+# and the reference settings, recorded in the model note
+model-check: install layout model
+	$(SIGNOFF) sim signoff/honsa.toml conversion --corner tt
+	$(SIGNOFF) sim signoff/honsa.toml conversion_reference --corner tt
+	$(SIGNOFF) sim signoff/honsa.toml model_check --corner tt
 
 # 3000 decisions of the comparator at every corner, recorded in the
 # simulation cost note
@@ -75,7 +90,7 @@ crossings: install layout
 test: install
 	$(PYTHON) -m pytest -q
 
-check: test layout
+check: test layout model
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -5,7 +5,7 @@
 """Command benches on the whole modulator, run through the ngspice front end.
 
     python3 benches/dsm.py conversion     2048 clocks at a -6 dBFS tone: SNDR, power
-    python3 benches/dsm.py agreement      two tone periods: tone gain, x1 RMS
+    python3 benches/dsm.py agreement      two tone periods: tone gain, x1 RMS against the model's
 
 --options adds simulator options after the sign-off ones, which they
 override (the reference record runs at reltol 1e-4 and trtol 7).
@@ -27,7 +27,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from honsa import conversion, frontend, spectrum  # noqa: E402
+from honsa import conversion, dynamics, frontend, model, ota_curve, spectrum  # noqa: E402
+from honsa.decks import batch, transient  # noqa: E402
 
 CLOCK_HZ   = 6.4e6
 FULL_SCALE = 0.8
@@ -37,11 +38,13 @@ AMPLITUDE  = 0.2        # per side, -6 dBFS
 # Records
 # ------------------------------------------------------------------------------
 # conversion: 13 cycles in 2048 clocks put the tone on bin 13 (40.625 kHz).
-# agreement: the tone makes exactly two periods in 315 clocks.
+# agreement: the tone makes exactly two periods in 315 clocks. The run goes
+# one clock further, so that x1 can be read at the end of phase 1 of the 315
+# clocks that follow the first decision, where the run has no earlier point.
 # The stimulus's step source is held at zero, past the end of both records.
 RECORDS = {
     "conversion": dict(lead=16, clocks=2048, tone=40625.0, amp=AMPLITUDE, step=0.0, t_step=1.0),
-    "agreement":  dict(lead=24, clocks=315, tone=2 * CLOCK_HZ / 315, amp=AMPLITUDE, step=0.0, t_step=1.0),
+    "agreement":  dict(lead=24, clocks=316, tone=2 * CLOCK_HZ / 315, amp=AMPLITUDE, step=0.0, t_step=1.0),
 }
 
 SAVES = {
@@ -60,14 +63,16 @@ let power_uw = -1e6*({supply}*idd + 0.9*irp + 0.1*irn)
 print power_uw
 linearize v(bs)
 wrdata bs.txt v(bs)""",
-    "agreement": """linearize v(bs) v(xdut.x1_p) v(xdut.x1_n)
-wrdata bs.txt v(bs)
-let x1 = v(xdut.x1_p) - v(xdut.x1_n)
-wrdata x1.txt x1""",
+    "agreement": """let x1 = v(xdut.x1_p) - v(xdut.x1_n)
+wrdata x1.txt x1
+linearize v(bs)
+wrdata bs.txt v(bs)""",
 }
 
 TCLK = 1 / CLOCK_HZ
 FIRST_SAMPLE = 114e-9   # tsmp after the lead-in, as in dsm_stimulus.inc
+PHASE1_END = 71.125e-9  # vph1 begins to fall
+PERIODS_CLOCKS = 315
 
 
 def deck(bench, header, netlist, supply, max_step=None, options=""):
@@ -131,10 +136,41 @@ def figures(bench, folder, log, supply):
         conversion.plot(samples, record["tone"], folder / "spectrum.png")
         return {"sndr_db": spectrum.sndr_db(samples, CLOCK_HZ, record["tone"]),
                 "power_uw": measured(log, "power_uw")}
-    samples = bits(folder, supply, record["clocks"])
-    _, x1 = spectrum.read_trace(folder / "x1.txt")
+    samples = bits(folder, supply, record["clocks"])[:PERIODS_CLOCKS]
+    time, x1 = spectrum.read_trace(folder / "x1.txt")
+    integ1 = x1_at_phase1_end(time, x1, record["lead"] + 1, PERIODS_CLOCKS)
     return {"tone_gain_db": spectrum.tone_gain_db(samples, CLOCK_HZ, record["tone"], FULL_SCALE, 2 * record["amp"]),
-            "integ1_rms_mv": math.sqrt(np.mean(x1 ** 2)) * 1e3}
+            "integ1_rms_mv": math.sqrt(np.mean(integ1 ** 2)) * 1e3}
+
+
+def x1_at_phase1_end(time, x1, first, count):
+    """x1 where ph1 begins to fall in each clock, a breakpoint of its source, so a time point of the run."""
+    wanted = (first + np.arange(count)) * TCLK + PHASE1_END
+    if wanted[0] < time[0] or wanted[-1] > time[-1]:
+        raise ValueError(f"the x1 trace spans {time[0]:.4e} to {time[-1]:.4e} s, short of the clocks read")
+    return np.interp(wanted, time, x1)
+
+
+# ------------------------------------------------------------------------------
+# The model on the same input
+# ------------------------------------------------------------------------------
+# x1's RMS rests on the loop's gains, the DAC, the settling and the coupling
+# network, which the dynamics deck reads, and on the OTAs' gain, which the
+# curve deck reads. Offsets, noise and the comparator stay ideal.
+TAU_HP = 19.53e-6       # as in dsm_stimulus.inc, for the charge on Cc at the start
+
+
+def model_x1(folder, header, netlist, supply, corner):
+    record = RECORDS["agreement"]
+    found = {"dynamics": transient("dynamics", dynamics, folder, header, netlist, supply, corner),
+             "curves": batch("curves", ota_curve, folder, header, netlist, supply, corner)}
+    parameters = model.parameters(**found)
+    wtau = 2 * math.pi * record["tone"] * TAU_HP
+    xin0 = 2 * record["amp"] * wtau**2 / (1 + wtau**2)
+    _, states = model.run(model.build(folder / "build"), folder, "agreement_model", PERIODS_CLOCKS, parameters,
+                          lead=record["lead"] + 1, amp=2 * record["amp"], freq=record["tone"], xin0=xin0,
+                          x2_0=0.002, states=True)
+    return states["x1"]
 
 
 def main(arguments=None):
@@ -155,7 +191,17 @@ def main(arguments=None):
         print(f"{options.bench}: {result.summary()}", file=sys.stderr)
         return 1
     print(f"# {result.summary()}")
-    for name, value in figures(options.bench, folder, log, supply).items():
+    found = figures(options.bench, folder, log, supply)
+    if options.bench == "agreement":
+        try:
+            x1 = model_x1(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], supply,
+                          os.environ.get("SIGNOFF_CORNER", "?"))
+        except (OSError, ValueError, RuntimeError) as error:
+            print(f"agreement: model: {error}", file=sys.stderr)
+            return 1
+        found["model_integ1_rms_mv"] = math.sqrt(np.mean(x1 ** 2)) * 1e3
+        found["integ1_rms_error_pct"] = 100 * abs(found["model_integ1_rms_mv"] / found["integ1_rms_mv"] - 1)
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0
 

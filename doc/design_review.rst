@@ -16,23 +16,26 @@ listed in ``signoff/pending`` under that part.
 =====  ========  ==================================================  ==================================================  ==============================================
 Case   Severity  Failing case                                        Fix                                                 Covered by
 =====  ========  ==================================================  ==================================================  ==============================================
-R1     serious   Both summing nodes carry a trim array, so one code  VTP and VTN at VCMD +- 32 mV (33 mV drawn against   residual_offset (pending with the model and
-                 step with VTP - VTN = 128 mV is 1.3 mV; an offset   the sag under the trim load), step 0.67 mV,         FSM); own rows trim_step, trim_range_low and
+R1     serious   Both summing nodes carry a trim array, so one code  VTP and VTN at VCMD +- 32 mV (33 mV drawn against   residual_offset (pending with the FSM and its
+                 step with VTP - VTN = 128 mV is 1.3 mV; an offset   the sag under the trim load), step 0.67 mV,         bench); own rows trim_step, trim_range_low and
                  of 0.6 mV ends 1.24 mV away after the search.       range +-21 mV; the residual is budgeted as one      trim_range_high: step 0.55 to 0.70 mV, ends
                                                                      full step                                           at least 20.6 mV, every corner
 R2     serious   With Cs1 switching during the search, the trim      Cs1 held idle (both plates at VCMI) while cal is    offset bench runs in that state; residual_offset
                  also cancels Cs1's share of the OTA offset, which   high; the offset bench runs in that state           and the whole-circuit calibration run (pending)
                  the coupling node removes after release (2 mV
                  error at 2 mV of OTA offset).
-R3     serious   With 4 uA a branch OTA1 slews for 65 ns of the      Branch currents sized from the 0.26 pC step (about  conversion at every corner (open); the settling
-                 68 ns phase at tt; the tone is compressed by 0.8    10 uA a branch), rppd bias resistor, slew-limited   bench reads 0.2 fC at tt and 5.0 fC (2 % of the
-                 to 1.9 dB at ss_cold.                               settling in the model                               step) at ss_cold at the worst phase-2 step
+R3     serious   With 4 uA a branch OTA1 slews for 65 ns of the      Branch currents sized from the 0.26 pC step (about  conversion at every corner; the settling bench
+                 68 ns phase at tt; the tone is compressed by 0.8    10 uA a branch), rppd bias resistor, slew-limited   reads 0.2 fC at tt and 5.0 fC (2 % of the
+                 to 1.9 dB at ss_cold.                               settling in the model                               step) at ss_cold; the model's slew and dead
+                                                                                                                         time come from the dynamics deck at each
+                                                                                                                         corner (model note)
 R4     serious   At about 7 us a PSP evaluation a 300-device top     Per-clock cost measured, short lead-in with Cc at   CI wall and CPU time printed by .ci/run; the
                  costs 1 to 2.5 s a clock, past the bench time-out   its steady charge, long bench first, minutes set,   record took 3101 s at tt (simulation cost note,
                  and the CI budget.                                  the fault on the short stability row, reltol 1e-3   section 4); at most 0.92 s a clock alone at tt
                                                                      and trtol 60 with the front end
-R5     serious   A 2048-clock record of a loop without NTF zeros     Resonator Cr = 5 fF (g = 2e-3) puts the zeros near  conversion_tt; sndr and peak_sndr (pending with
-                 falls below 66 dB about one time in eight.          32 kHz; the minimum over 40 short records is 69 dB  the model)
+R5     serious   A 2048-clock record of a loop without NTF zeros     Resonator Cr = 5 fF (g = 2e-3) puts the zeros near  conversion_tt; sndr, eight records of 16384
+                 falls below 66 dB about one time in eight.          32 kHz; the minimum over 40 short records is 69 dB  clocks on the model at every corner, 72.46 dB
+                                                                                                                         worst (README)
 R6     moderate  The held-phase noise method weights OTA1's noise    OTA1 input noise budgeted at about 23 nV/rtHz       noise row
                  by (Ci1 + Cs1 + Cd1 + trim + parasitics)/Cs1,       (large PMOS pair, degenerated NMOS fold sinks)
                  about 9, so the first OTA1 read 61 uV at ss_hot.
@@ -46,13 +49,16 @@ S2     serious   The calibration short stores the input's value on   A wait of 1
                  Cc; a tone at release leaves up to 0.4 V at the     done (0.1 mV left); the residual is read from done  done 1440.6 us); the wait and the read are
                  coupling node, decaying with 19.5 us, while done    onward with a tone applied                          rules of honsa_cal and model in signoff/pending;
                  is already high.                                                                                        enable_to_done and residual_offset (pending)
-S3     serious   No row measures the drawn trim array's step or      The switches bench runs on the extracted core and   own rows trim_step, trim_carry (at most 0.8 mV),
-                 polarity; extra wiring at a unit's plate or         prints the levels at codes 0, 31, 32, 33 and 63 at  trim_range_low and trim_range_high on the
-                 swapped VTP and VTN would pass every row.           every corner; the model takes measured signed       extracted core, every corner; the weights are a
-                                                                     weights                                             rule of model in signoff/pending
-S4     moderate  The residual is seeded with Cs1 idle, so it omits   Each calibration sample also reads its offset with  residual_offset (pending); the reading is a rule
-                 Cs1's injection mismatch in conversion.             Cs1 switching and xin at VCMI (see D5); the charge  of the calibration bench and the model in
-                                                                     left over applies in conversion only                signoff/pending
+S3     serious   No row measures the drawn trim array's step or      The switches bench runs on the extracted core and   own rows trim_step, trim_carry (at most 0.8
+                 polarity; extra wiring at a unit's plate or         prints the levels at codes 0, 31, 32, 33 and 63 at  mV), trim_range_low and trim_range_high on the
+                 swapped VTP and VTN would pass every row.           every corner; the model takes measured signed       extracted core, every corner; the model bench
+                                                                     weights                                             reads the six signed weights at every corner
+                                                                                                                         (model note, section 2)
+S4     moderate  The residual is seeded with Cs1 idle, so it omits   Each calibration sample also reads its offset with  the offsets deck reads R2 and q_cs1 at every
+                 Cs1's injection mismatch in conversion.             Cs1 switching and xin at VCMI (see D5); the charge  corner and the model applies q_cs1 in
+                                                                     left over applies in conversion only                conversion only; the reading a sample is a
+                                                                                                                         rule of the calibration bench under
+                                                                                                                         residual_offset (pending)
 =====  ========  ==================================================  ==================================================  ==============================================
 
 2. Review of the first cut
@@ -135,16 +141,16 @@ D2     serious   The sign-off settings invert a small decision that  A second so
                                                                      at the sign-off settings. The long transients       decision comparison rerun on the extracted core
                                                                      hold the step to 7 ns, which gives none at every    (646 uV against 25.8 uV, still pending as
                                                                      corner for 6 % more iterations a clock              simulator_accuracy)
-D3     serious   S2 to S4 were in no file of the project.            Lines S2 to S4 in section 1; their rules in the     signoff/pending (honsa_cal, model,
-                                                                     pending rows of honsa_cal and model; the wait       residual_offset); calibration note
+D3     serious   S2 to S4 were in no file of the project.            Lines S2 to S4 in section 1; their rules in the     signoff/pending (honsa_cal, residual_offset);
+                                                                     pending rows of honsa_cal and model; the wait       calibration note
                                                                      after release in the calibration note
 D4     moderate  Four pending rows named the shared notes and the    Removed: the notes and the plan now say what the    signoff/pending
                  plan.                                               design does
-D5     serious   The planned split of the calibration offset reads   One transient of one netlist and seed a sample      residual_offset and model (pending), with the
-                 OTA1's whole offset as injection: a correct         reads OTA1's own offset Vos, R1 and R2;             readings and the formula in their rows
-                 sample at ss_cold would show 1.4 mV of residual.    q_cs1 = R2 - R1 - ((Cs1 + Cr)/Cs1) Vos at reltol
-                                                                     1e-4; the model applies Vos, q_cal and q_cs1 in
-                                                                     their states
+D5     serious   The planned split of the calibration offset reads   One transient of one netlist and seed a sample      honsa/offsets.py reads Vos, R1 and R2 in one
+                 OTA1's whole offset as injection: a correct         reads OTA1's own offset Vos, R1 and R2;             transient; on the extracted core the split is
+                 sample at ss_cold would show 1.4 mV of residual.    q_cs1 = R2 - R1 - ((Cs1 + Cr)/Cs1) Vos at reltol    1.502 Vos in calibration and 1.197 Vos from
+                                                                     1e-4; the model applies Vos, q_cal and q_cs1 in     Cs1 and Cr with their wiring (model note,
+                                                                     their states                                        section 2); residual_offset (pending)
 D6     serious   The CI budget does not close once the remaining     A table of CPU time by bench in the simulation      .ci/run prints wall time and CPU-minutes; the
                  parts are built (about 200 to 210 CPU-minutes).     cost note, renewed with this change; the high-pass  simulation cost note, section 4
                                                                      row on the first integrator alone with forced
@@ -157,10 +163,10 @@ D8     moderate  A layout fault cannot be caught by a row that       Every probe
                  probes unlabelled nets, and a Cs1 unit slip cannot  cell; the planted fault types the trim map's inner  caught by lvs; cw_vg and cw_x1 in honsa_dsm and
                  fail the high-pass row.                             dummy as bit 0, caught by LVS; the core's own wire  in the benches that hold the core with OTA1
                                                                      estimates removed
-D9     serious   The trim weights have no path into the model that   Each calibration sample reads the step from code    trim_carry, every corner on the extracted core;
-                 fits the rules and the budget, and ideal weights    32 to 33; the model bench reads all six weights at  the weights are a rule of model in
-                 hide the carry.                                     each corner in one deck; trim_carry bounded at      signoff/pending
-                                                                     0.8 mV so that the residual budget closes
+D9     serious   The trim weights have no path into the model that   Each calibration sample reads the step from code    trim_carry, every corner on the extracted
+                 fits the rules and the budget, and ideal weights    32 to 33; the model bench reads all six weights at  core; the model bench reads the six weights at
+                 hide the carry.                                     each corner in one deck; trim_carry bounded at      each corner in one deck; the step a sample is
+                                                                     0.8 mV so that the residual budget closes           a rule of residual_offset (pending)
 =====  ========  ==================================================  ==================================================  ==============================================
 
 4. Checked and found sound

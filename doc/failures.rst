@@ -317,7 +317,7 @@ matrix at that node and fell back to a transient one at every corner. The
 dummy now reaches the ring of its array on its own track.
 
 25. Summing-node wiring raised the noise
----------------------------------------
+----------------------------------------
 
 The first drawn core alternated the rows of Ci1 between the sides and Cs1
 and Cd1 unit by unit, so most top plates faced a top plate of the other
@@ -330,3 +330,26 @@ and Cs1's and Cd1's units now go in pairs of one side, the rows are 3.3 um
 apart instead of 2.7 um, and the top-plate tracks of the two sides under a
 row run 1.2 um apart: ``vg_p`` to ``vg_n`` fell to 9.5 fF, and the bench reads
 57.13 uV at ff_hot. Every group is still symmetric about both centre lines.
+
+26. Settling model without the summing-node kick
+------------------------------------------------
+
+The model's first settling law slewed from the start of phase 2 and then
+decayed with one time constant. For the largest move of x1 at tt it left
+0.057 % of the move at the end of phase 2, where the dynamics deck read
+0.56 %: as phase 2 begins, the input capacitors' charge throws x1 the wrong
+way by about 76 % of the move, and x1 needs 17 ns of the 72 ns window to come
+back to its start level. The deck now reads that dead time at each corner
+and the model slews only after it, which gives 0.34 % at tt and 4.8 %
+against 3.05 % at ss_cold (model note, section 4).
+
+27. Offset split from the drawn capacitors
+------------------------------------------
+
+The charge terms of the calibration offset were first split with the
+drawn capacitors, R1 = 1.335 Vos + q_cal and R2 - R1 = 1.0125 Vos + q_cs1.
+With 1 mV forced in series with OTA1's input, the offsets deck on the
+extracted core moved R1 by 1.502 and R2 by 2.699 a volt of Vos, because the
+top-plate wiring of Cd1, the trim, Cs1 and Cr switches between VCMI and the
+summing node with them. With the drawn ratios q_cal kept 0.17 Vos and q_cs1
+0.18 Vos. The split now uses the extracted coefficients (honsa/offsets.py).

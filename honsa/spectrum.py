@@ -66,8 +66,8 @@ def band_bins(count, fs, band):
     return np.arange(math.ceil(low / resolution), math.floor(high / resolution) + 1)
 
 
-def sndr_db(samples, fs, tone_hz, band=(20e3, 50e3)):
-    """SNDR in dB over the band, for a tone that lies on a bin."""
+def sndr_parts(samples, fs, tone_hz, band=(20e3, 50e3)):
+    """Tone power and in-band noise power of a record, for a tone that lies on a bin."""
     samples = np.asarray(samples, dtype=float)
     count = len(samples)
     if count < 64:
@@ -89,6 +89,12 @@ def sndr_db(samples, fs, tone_hz, band=(20e3, 50e3)):
     noise = power[bins[~tone]].mean() * len(bins)
     if noise <= 0:
         raise ValueError("the band holds no noise at all, so the record cannot be a modulator's")
+    return signal, noise
+
+
+def sndr_db(samples, fs, tone_hz, band=(20e3, 50e3)):
+    """SNDR in dB over the band, for a tone that lies on a bin."""
+    signal, noise = sndr_parts(samples, fs, tone_hz, band)
     return 10 * math.log10(signal / noise)
 
 

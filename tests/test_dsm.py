@@ -51,3 +51,14 @@ def test_power_window_is_the_record():
     assert stop - start == pytest.approx(2047 * 156.25e-9)
     assert "-1e6*(1.08*idd" in text
     assert "{tsmp} 7e-09\n" in text
+
+
+def test_x1_is_read_where_phase_one_ends():
+    """A ramp in time reads back its value at k tclk + 71.125 ns; a short trace fails."""
+    time = np.linspace(0, 10e-6, 20001)
+    x1 = 1e5 * time
+    values = dsm.x1_at_phase1_end(time, x1, 3, 5)
+    expected = 1e5 * ((3 + np.arange(5)) * dsm.TCLK + 71.125e-9)
+    assert values == pytest.approx(expected, rel=1e-9)
+    with pytest.raises(ValueError):
+        dsm.x1_at_phase1_end(time, x1, 60, 10)

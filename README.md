@@ -32,6 +32,15 @@ into a latch that is open only while p1 is high. The calibration FSM is not
 built yet, so the transistor benches drive `cal` and `trim` as the FSM holds
 them after `done`.
 
+A real-number model of the modulator (`model/honsa_dsm.sv`, one clock a
+step) carries the records that a transistor run cannot: the SNDR row over
+eight records of 16384 clocks and the sweep of input level. It takes OTA
+gain against swing, slew rate, dead time and settling, the loop's
+coefficients, the coupling network, OTA1's offset and the switch charges in
+each state, the signed trim weights, the comparator's offset and noise, and
+the circuit's noise from short decks that the same sign-off run simulates
+at each corner (`doc/model.rst`).
+
 ## 2. Results
 
 The following table gives each row of the specification at its worst
@@ -58,7 +67,9 @@ are not met or not built, and stand in `signoff/pending` with their reason.
 | ota2_phase_margin | at least 60 deg | 75.67 deg | ff_hot | 15.7 deg | stability | core extracted | met |
 | ota2_cm_phase_margin | at least 45 deg | 83.19 deg | ss_cold | 38.2 deg | stability | core extracted | met |
 | bias_startup | at most 40 us | 0.588 us | ss_hot | 39.4 us | startup | schematic | met |
-| model_agreement, sndr, peak_sndr | 10 %, 66 dB, 72 dB stretch | model not built | | | | | open |
+| sndr, -6 dBFS near 40 kHz, eight records of 16384 clocks | at least 66 dB | 72.46 dB (records 71.07 to 74.64 dB) | ss_cold | 6.46 dB | model | model, from the blocks with the core extracted | met |
+| peak_sndr (stretch), two records at each of nine levels | at least 72 dB | 75.61 dB at -3 dBFS | ff_hot | 3.61 dB | model | model | met, gates nothing |
+| model_agreement, x1 RMS over two tone periods | at most 10 % | 2.37 % | ss_cold | 7.63 % | agreement | model against core extracted | met |
 | residual_offset, enable_to_done | 1 mV, 1500 us | calibration bench not built | | | | | open |
 | logic_bench, logic_reset, flow_violations, flow_slack | zero, zero, zero, 0 ns | FSM and flow not built | | | | | open |
 
@@ -68,6 +79,9 @@ same runs.
 | Row | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | conversion, tone gain (dB) | -0.215 | -0.275 | -0.232 | -0.214 |
+| sndr, model (dB) | 72.97 | 72.46 | 72.47 | 72.49 |
+| peak_sndr, model (dB) | 75.88 | 76.87 | 75.86 | 75.61 |
+| model_agreement (%) | 0.85 | 2.37 | 0.89 | 0.92 |
 | highpass, first integrator (us) | 19.27 | 19.53 | 19.67 | 18.92 |
 | highpass, drawn core alone (us) | 19.61 | 19.80 | 19.82 | 19.33 |
 | noise (uV) | 49.26 | 45.70 | 52.52 | 57.13 |
@@ -84,6 +98,39 @@ at the sign-off settings. On the committed circuit the reference record read
 reference` on 2026-12-22), against 75.04 dB and 81.48 uW at the sign-off
 settings: with the 7 ns largest step the two settings differ by 0.22 dB,
 where the review had found 5.8 dB without it.
+
+The model's parameters at each corner are listed in the following table,
+from the model bench's own decks in the same runs (every parameter and the
+decks behind it are in `doc/model.rst`). The SNDR row pools eight records,
+and the figure of each record is printed beside it; the agreement row
+compares the RMS of x1 at the end of phase 1 over two tone periods, the
+model fed the same tone with the gain, settling, DAC and coupling
+parameters of its own decks at that corner.
+
+| Parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| high-pass decay tclk/alpha (us) | 19.24 | 19.26 | 19.27 | 18.96 |
+| a1 | 0.1592 | 0.1560 | 0.1577 | 0.1588 |
+| dac1 (mV) | 127.0 | 125.0 | 126.1 | 125.8 |
+| g (design 2e-3 where the fit is unresolved) | 0.00241 | 0.00200 | 0.00200 | 0.00200 |
+| a2 | 0.495 | 0.444 | 0.483 | 0.497 |
+| dac2 (mV) | 127.0 | 121.2 | 124.8 | 127.5 |
+| OTA1 gain at +-0.3 V (dB) | 58.6 | 59.5 | 55.3 | 55.8 |
+| OTA2 gain at +-0.3 V (dB) | 54.5 | 54.8 | 52.1 | 53.8 |
+| OTA1 slew rate, x1 (V/us) | 13.1 | 8.3 | 10.3 | 18.8 |
+| tau1 (ns) | 9.6 | 14.4 | 13.7 | 7.9 |
+| dead time 1 (ns) | 17.1 | 24.0 | 19.0 | 11.7 |
+| OTA2 slew rate, x2 (V/us) | 11.7 | 15.0 | 14.7 | 15.6 |
+| tau2 (ns) | 13.0 | 27.5 | 19.3 | 10.0 |
+| dead time 2 (ns) | 12.5 | 15.0 | 13.0 | 8.9 |
+| vos1 (mV) | 0.122 | 0.046 | 0.125 | 0.123 |
+| q_cal (mV) | 0.410 | 0.134 | 0.235 | 0.548 |
+| q_cs1 (mV) | -0.210 | 0.240 | -0.235 | -0.366 |
+| trim w0 (mV) | 0.693 | 0.705 | 0.664 | 0.687 |
+| trim w5 (mV) | 22.34 | 21.04 | 21.49 | 23.46 |
+| comparator offset, added to x2 (mV) | 0.025 | 0.025 | 0.025 | 0.025 |
+| comparator noise, estimate (uV) | 402 | 331 | 438 | 484 |
+| noise, total at the coupling node (uV) | 48.1 | 44.6 | 51.3 | 55.6 |
 
 The drawn core is signed off on its own by `signoff run
 signoff/honsa_core.toml` (SIGNOFF PASS in the same CI run). Its figures are
@@ -146,11 +193,15 @@ bins of the record and no harmonic of the tone.
 
 ![Spectrum of the bitstream at tt](doc/spectrum_tt.png)
 
-Two planted faults are caught. The NMOS cascodes of OTA1 drawn 5 um long
+Three planted faults are caught. The NMOS cascodes of OTA1 drawn 5 um long
 fail ota1_phase_margin (41.3 deg at ss_cold, stability bench, core
 extracted). The trim map's inner dummy typed as a unit of bit 0 fails LVS
-of the drawn core (bit 0 of two units against one). Both are `[[fault]]`
-entries that `signoff run` applies to a copy.
+of the drawn core (bit 0 of two units against one). The second
+integrator's Cd2 drawn at 40 fF, the size for b2 = a1 a2 instead of
+2 a1 a2, halves the DAC move of x2 that the model bench's dynamics deck
+reads, and the model's SNDR falls to 40.4 dB at tt and 46.9 dB at ss_cold
+(model note, section 5). All three are `[[fault]]` entries that `signoff
+run` applies to a copy.
 
 ## 3. Use
 
@@ -166,6 +217,10 @@ make check    # tests, the core's layout, then `signoff run` on every
 `make layout` writes the core's GDS to `build/layout/integ1_core.gds`, and
 `make picture` renews `doc/layout.png`. `make reference` runs the
 conversion record at the reference setting (about two hours on one core).
+`make model` builds the modulator model with Verilator into `build/model/`,
+which the benches use while it is newer than the model's sources, and
+`make model-check` compares the model with the conversion records at the
+sign-off and the reference settings (model note, section 7).
 
 `make soak` runs the comparator for 3000 decisions at every corner,
 `make crossings` runs each block's shortest bench at the ten crossed
@@ -179,7 +234,8 @@ size from.
 The project needs ngspice 45 and its shared library libngspice (the long
 transients run through `honsa/frontend.py`, which restarts a retried
 Newton step from the last accepted solution), the IHP SG13G2 PDK under
-`$PDK_ROOT`, Python 3 with numpy, matplotlib, pytest and gdstk, KLayout
+`$PDK_ROOT`, Python 3 with numpy, matplotlib, pytest and gdstk, Verilator (the model's
+build for the benches) and Icarus Verilog (the model's tests), KLayout
 (the kit's PCells and the picture), Magic and Netgen (which `signoff` runs
 for LVS and extraction), and `signoff`, the sign-off command installed on
 the machine. `signoff run` judges every row against the locked limits in
@@ -188,6 +244,11 @@ the machine. `signoff run` judges every row against the locked limits in
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list.
 
+The model's tests would check the project's SNDR code against an outside
+delta-sigma package from PyPI. deltasigma 0.2.2 installs but does not import
+with Python 3.11 and NumPy 2, and pydsm does not build its wheel, so the
+tests use the closed form of the NTF instead.
+
 ## 5. Documents
 
 - `doc/layout.rst`: the drawn first integrator core, its matching, its
@@ -195,6 +256,8 @@ is on the pending list.
 - `doc/design_review.rst`: failing cases found in the plan, in the first
   cut and in the corners work, their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met while building, with cause and fix.
+- `doc/model.rst`: the modulator model, its equations, its parameters at
+  every corner, what it leaves out and its comparison with the transistors.
 - `doc/simulation_cost.rst`: the cost of the whole modulator in ngspice, the
   front end and the numerical settings.
 - `doc/corners.rst`: the crossed corners and each block's worst figure there.
