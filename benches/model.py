@@ -45,7 +45,7 @@ class NoiseDeck:
 
     @staticmethod
     def read(folder):
-        """Band power at the coupling node by block, and the kT/C power, in V**2."""
+        """Band power at the coupling node of OTA1, OTA2 and the rest, V**2."""
         total, _, by_block, _, _ = noise.breakdown(Path(folder) / "noise_summary.txt")
         ota1 = by_block.get("xota1")
         ota2 = by_block.get("xota2")

@@ -100,6 +100,16 @@ def main(arguments=None):
         records["model with noise"], _ = model.run(binary, folder, "noisy", CLOCKS, parameters, **common,
                                                    seeds={source: model.seed(f"model check {source}")
                                                           for source in ("ota1", "ota2", "rest", "ktc", "cmp")})
+
+        # The spread of one record: the quiet model in eight phases of the
+        # tone, each with Cc at its steady charge
+        gain, lead = wtau / math.sqrt(1 + wtau**2), math.atan(1 / wtau)
+        spread = []
+        for step in range(8):
+            phase = 2 * math.pi * step / 8
+            bits, _ = model.run(binary, folder, f"phase{step}", CLOCKS, quiet, lead=LEAD, amp=AMP, freq=TONE,
+                                phase=phase, xin0=AMP * gain * math.cos(phase + lead), x2_0=0.002)
+            spread.append(spectrum.sndr_db(bits, CLOCK_HZ, TONE))
     except (OSError, ValueError, RuntimeError) as error:
         print(f"model_check: {error}", file=sys.stderr)
         return 1
@@ -109,6 +119,8 @@ def main(arguments=None):
     for label, bits in records.items():
         print(f"{names[label]}_sndr_db = {spectrum.sndr_db(bits, CLOCK_HZ, TONE):.3f}")
     quiet_bits, reference_bits = records["model without noise"], records["transistors, reference setting"]
+    print(f"model_quiet_phases_min_db = {min(spread):.3f}")
+    print(f"model_quiet_phases_max_db = {max(spread):.3f}")
     print(f"first_difference_clock = {int(np.argmax(quiet_bits != reference_bits)) if np.any(quiet_bits != reference_bits) else CLOCKS}")
     plot(records, options.plot)
     return 0

@@ -176,7 +176,71 @@ Hann window leaks out-of-band noise into the notched band
 import with Python 3.11 and NumPy 2 (``np.float``, ``fractions.gcd``), and
 pydsm does not build, so no outside implementation serves.
 
-4. What the model leaves out
+4. Figures at every corner
+--------------------------
+
+The model's rows at the four corners of the locked limits are listed in the
+following table (``signoff sim signoff/honsa.toml model`` and ``agreement``
+on 2026-12-22, the same figures as the CI run that the README names). Each
+SNDR is the eight records pooled, with the lowest and highest record; the
+agreement compares the RMS of x1, read at the end of phase 1 over the two
+tone periods of the agreement bench, between the transistors (core
+extracted) and the model fed the same tone with the parameters of its own
+dynamics and OTA decks at that corner.
+
+==========================================  ========  ========  ========  ========
+Figure                                      tt        ss_cold   ss_hot    ff_hot
+==========================================  ========  ========  ========  ========
+sndr, -6 dBFS (dB)                          72.97     72.46     72.47     72.49
+lowest and highest record (dB)              72.18,    71.07,    71.29,    71.32,
+                                            74.86     74.64     74.31     73.74
+peak_sndr (dB)                              75.88     76.87     75.86     75.61
+at input level (dBFS)                       -2        -2.5      -2        -3
+x1 RMS, transistors (mV)                    120.73    120.49    119.74    121.50
+x1 RMS, model (mV)                          121.76    123.35    120.81    122.61
+model_agreement (%)                         0.85      2.37      0.89      0.92
+==========================================  ========  ========  ========  ========
+
+The parameters behind these figures are listed in the following table.
+
+===========================================  ========  ========  ========  ========
+Figure                                       tt        ss_cold   ss_hot    ff_hot
+===========================================  ========  ========  ========  ========
+high-pass decay tclk/alpha (us)              19.24     19.26     19.27     18.96
+a1                                           0.1592    0.1560    0.1577    0.1588
+dac1 (mV)                                    127.0     125.0     126.1     125.8
+g (design 2e-3 where the fit is unresolved)  0.00241   0.00200   0.00200   0.00200
+a2                                           0.495     0.444     0.483     0.497
+dac2 (mV)                                    127.0     121.2     124.8     127.5
+OTA1 gain at 0 V (dB)                        59.1      60.2      56.8      57.7
+OTA1 gain at +-0.3 V (dB)                    58.6      59.5      55.3      55.8
+OTA2 gain at 0 V (dB)                        54.6      55.0      52.6      53.9
+OTA2 gain at +-0.3 V (dB)                    54.5      54.8      52.1      53.8
+OTA1 slew rate, x1 (V/us)                    13.1      8.3       10.3      18.8
+tau1 (ns)                                    9.6       14.4      13.7      7.9
+dead time 1 (ns)                             17.1      24.0      19.0      11.7
+OTA2 slew rate, x2 (V/us)                    11.7      15.0      14.7      15.6
+tau2 (ns)                                    13.0      27.5      19.3      10.0
+dead time 2 (ns)                             12.5      15.0      13.0      8.9
+phase-2 window (ns)                          72.1      72.1      72.1      72.1
+vos1 (mV)                                    0.122     0.046     0.125     0.123
+q_cal (mV)                                   0.410     0.134     0.235     0.548
+q_cs1 (mV)                                   -0.210    0.240     -0.235    -0.366
+trim w0 (mV)                                 0.693     0.705     0.664     0.687
+trim w1 (mV)                                 1.356     1.282     1.322     1.349
+trim w2 (mV)                                 2.70      2.57      2.60      2.75
+trim w3 (mV)                                 5.43      5.13      5.08      5.59
+trim w4 (mV)                                 10.93     10.51     10.51     11.33
+trim w5 (mV)                                 22.34     21.04     21.49     23.46
+comparator offset, added to x2 (mV)          0.025     0.025     0.025     0.025
+comparator noise, estimate (uV)              402       331       438       484
+noise, OTA1 (uV in band)                     38.3      35.7      41.0      44.6
+noise, rest of the circuit (uV)              10.6      9.0       10.6      16.5
+noise, kT/C (uV)                             27.0      25.3      28.9      28.9
+noise, total at the coupling node (uV)       48.1      44.6      51.3      55.6
+===========================================  ========  ========  ========  ========
+
+5. What the model leaves out
 ----------------------------
 
 The model carries what the rows need and leaves out the following.
@@ -196,7 +260,7 @@ The model carries what the rows need and leaves out the following.
 - The comparator's hysteresis (zero to 0.05 mV) and metastability.
 - Clock jitter and the reference's own noise beyond the noise bench.
 
-5. Planted fault
+6. Planted fault
 ----------------
 
 ``tests/faults/half_cd2.patch`` draws the second integrator's DAC
@@ -211,3 +275,40 @@ noise bench to 77 to 83 uV and leaves the model at 70.1 to 70.2 dB (tt and
 ff_hot). OTA2's cascode-bias resistor at a tenth of its length (OTA2's gain
 25 to 28 dB) leaves 69.7 to 70.8 dB (tt and ss_cold). Each was run on a
 patched copy and none is committed.
+
+7. Model against the transistor record
+--------------------------------------
+
+``make model-check`` runs the conversion record at tt (2048 clocks after
+16 of lead-in, -6 dBFS at 40.625 kHz in cosine phase, the extracted core)
+at the sign-off settings and at the reference setting, then the model at tt
+on the same input from its own decks, without and with its noise. The run
+of 2026-12-22 gave the SNDRs in the following table.
+
+======================================================  ========
+Record                                                  SNDR (dB)
+======================================================  ========
+transistors, sign-off settings (151045 steps, 2183 s)   75.04
+transistors, reference setting (553206 steps, 7010 s)   75.26
+model without noise                                     74.52
+model with noise (seeds named "model check")            70.03
+======================================================  ========
+
+The model without noise reads 0.5 dB below the sign-off record and 0.7 dB
+below the reference record. That is inside the spread of a single record of
+2048 clocks, about 2.3 dB in the ideal loop (architecture, section 4): the
+same model without noise, on the same tone started in eight phases an eighth
+of a cycle apart with Cc at its steady charge, reads 70.9 to 77.1 dB (the
+same bench prints the spread). The bitstreams differ from the first decision on, because the
+loop is chaotic and the model's coefficients differ from the circuit's by a
+few per mille, so only the spectra compare. They are plotted side by side in
+``doc/model_check.png``, which the bench writes: the band's floor and the
+notch of the resonator near 32 kHz fall together, and above the band the
+shaped noise of all four follows the same slope.
+
+The transistor records carry no noise, because the devices are silent in a
+transient. The model with its noise is what the sndr row judges: 4.5 dB
+below the same record without it on this tone, where the eight records of
+the row read 72.97 dB at tt.
+
+.. image:: model_check.png

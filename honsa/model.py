@@ -8,7 +8,6 @@ is built with Verilator (about 12 s, once) or, for short runs, Icarus.
 """
 
 import math
-import os
 import re
 import shutil
 import subprocess

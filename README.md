@@ -98,6 +98,10 @@ at the sign-off settings. On the committed circuit the reference record read
 reference` on 2026-12-22), against 75.04 dB and 81.48 uW at the sign-off
 settings: with the 7 ns largest step the two settings differ by 0.22 dB,
 where the review had found 5.8 dB without it.
+`make model-check` (2026-12-22) reran both records, which read the same
+figures (the reference in 7010 s of analysis), and the model without its
+noise on the same input at tt read 74.52 dB, inside the 70.9 to 77.1 dB
+that it reads over eight phases of the same tone (model note, section 7).
 
 The model's parameters at each corner are listed in the following table,
 from the model bench's own decks in the same runs (every parameter and the
