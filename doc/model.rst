@@ -165,8 +165,8 @@ figure is the ratio of the summed tone power to the summed in-band noise
 power, with each record's own SNDR printed as the spread. The peak SNDR
 comes from two records at each of nine levels from -20 to -1 dBFS. Seeds are
 named after the source, the corner, the level and the record (for example
-"model ota1 tt sndr -6 dBFS record 3"). A corner's 40 records take under
-2 s; the decks take the rest of the bench's time.
+"model ota1 tt sndr -6 dBFS record 3"). A corner's 26 records take under
+3 s; the decks take the rest of the bench's time.
 
 The SNDR code was checked against the NTF's closed form: a tone plus white
 noise shaped by the architecture's NTF reads within 0.2 dB of the closed
@@ -265,10 +265,10 @@ The model carries what the rows need and leaves out the following.
 
 ``tests/faults/half_cd2.patch`` draws the second integrator's DAC
 capacitor Cd2 at 40 fF, the size for b2 = a1 a2 instead of 2 a1 a2. The
-dynamics deck then reads a DAC move of x2 of 64.2 mV at tt and 62.4 mV at
-ss_cold (against 127), and the model's loop loses its margin: the SNDR row
-reads 40.4 dB at tt and 46.9 dB at ss_cold (``signoff sim`` of the model
-bench on a patched copy). Slips in the OTAs move the model much less. Half
+dynamics deck then reads a DAC move of x2 of 62.4 to 64.3 mV (against 121
+to 128 mV), and the model's loop loses its margin: the SNDR row reads
+40.5 dB at tt, 47.0 dB at ss_cold, 43.7 dB at ss_hot and 43.6 dB at ff_hot
+(the faults check of the CI run that the README names). Slips in the OTAs move the model much less. Half
 of OTA1's slew rate, which a tail at half its current would give, moves the
 SNDR at tt by 0.3 dB. An OTA1 input pair of a tenth of its width raises the
 noise bench to 77 to 83 uV and leaves the model at 70.1 to 70.2 dB (tt and

@@ -346,3 +346,52 @@ The benches of signoff/honsa.toml sum to 7633 s, 127.2 minutes. The high-pass
 row on the first integrator cost 519 s against 852 s on the whole
 modulator, and the 7 ns largest step added about 6 % to the long
 transients.
+
+6. The model
+------------
+
+The model bench costs about 110 to 130 s a corner, nearly all of it in its
+five decks: the offsets deck at reltol 1e-4 on the extracted core takes 51
+to 68 s of analysis, the dynamics deck 27 to 47 s, the comparator deck 10 to
+12 s, the OTA curves and the noise deck about 5 s together, and the model's
+26 records of 17408 clocks (1024 of them lead-in) under 3 s, with the model
+built once by ``make model`` (Verilator, about 12 s). The planted fault of
+the model reruns the whole bench at the four corners. The agreement bench
+adds its own dynamics and OTA decks, about 30 to 50 s a corner.
+
+``.ci/run`` on a clean clone of 8f426ff (2026-12-22, empty HOME) ended
+green in 2214 s and used 140.6 CPU-minutes, against the 165 allowed with
+the model. The following table gives where the time went, by bench, from
+the first to the last file written in each run's folder, as in section 5.
+The sign-off run of signoff/honsa.toml took 1789 s for its rows and 119 s
+for its faults on eight cores.
+
+===================================  =====  ============
+Bench                                Runs   Seconds
+===================================  =====  ============
+conversion                           1      1783
+offset (signoff/honsa.toml)          120    1735
+agreement, with its model half       4      1601
+model                                4      515
+model, under the half-Cd2 fault      4      439
+highpass (first integrator)          4      511
+switches                             4      496
+refgen                               4      232
+soak_sequence                        4      217
+soak                                 4      182
+startup, ota, stability, noise       16     142
+stability, under the long-cascode    4      25
+fault
+highpass_core (signoff/honsa_core)   4      177
+crossings (soak, ota)                4      105
+DRC, LVS, extraction, layout fault            about 80
+the layout build, the model build             about 120
+and the tests
+===================================  =====  ============
+
+The benches of signoff/honsa.toml, its faults included, sum to 7878 s,
+131.3 minutes. The benches ran with less contention than in the run of
+section 5 (the conversion record took 1783 s against 1942 s), so the model's
+15.9 minutes of benches and faults show in the total as 4.1 CPU-minutes
+more. Added to the 136.5 CPU-minutes of section 5 they would make 152.4,
+and the agreement's own decks about 2.5 more.

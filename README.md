@@ -48,8 +48,8 @@ corner, with its margin to the limit and the view it was simulated on.
 "Core extracted" means the drawn first integrator core, extracted with
 capacitance by `signoff`, with every other block (OTA1 among them) as its
 schematic with junction areas and wire estimates. Each figure comes from
-`signoff run signoff/honsa.toml` in `.ci/run` on a clean clone of 9c9ef01
-(2026-12-22, 136.5 CPU-minutes, 2253 s) at the corners of the locked
+`signoff run signoff/honsa.toml` in `.ci/run` on a clean clone of 8f426ff
+(2026-12-22, 140.6 CPU-minutes, 2214 s) at the corners of the locked
 limits (tt; ss, 1.08 V, -10 C and 70 C; ff, 1.32 V, 70 C). Rows marked open
 are not met or not built, and stand in `signoff/pending` with their reason.
 
@@ -203,7 +203,7 @@ extracted). The trim map's inner dummy typed as a unit of bit 0 fails LVS
 of the drawn core (bit 0 of two units against one). The second
 integrator's Cd2 drawn at 40 fF, the size for b2 = a1 a2 instead of
 2 a1 a2, halves the DAC move of x2 that the model bench's dynamics deck
-reads, and the model's SNDR falls to 40.4 dB at tt and 46.9 dB at ss_cold
+reads, and the model's SNDR falls to 40.5 dB at tt and 47.0 dB at ss_cold
 (model note, section 5). All three are `[[fault]]` entries that `signoff
 run` applies to a copy.
 
